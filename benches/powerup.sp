@@ -1,0 +1,23 @@
+vetsample power-up bench
+.include cells/vetsample.spice
+.include benches/harness.spice
+
+* The input moves while the enable is low, and the enable rises 37 ns after a clk edge.
+.param release = 1.537u
+ven en_drive 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+vsource source 0 pwl(0 0.2 1u 0.2 1.001u 0.6)
+
+.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 2.75u
+wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+
+* reference run, enabled from the start
+alterparam release = 1p
+reset
+tran 0.1n 2.75u
+wrdata reference.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.endc
+.end

@@ -1,0 +1,16 @@
+vetsample ramp bench
+.include cells/vetsample.spice
+.include benches/harness.spice
+
+* 0.2 to 0.6 V over the 64 samples from 0.5 us
+ven en_drive 0 {vdd}
+vsource source 0 pwl(0 0.2 0.5u 0.2 6.8u 0.6)
+
+.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 6.95u
+wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.endc
+.end

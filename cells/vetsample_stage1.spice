@@ -1,0 +1,30 @@
+* vetsample first stage
+.subckt vetsample_stage1 vdd vss vin vbp1 phi1 phi1_b hold1
+
+* source, eight units
+* 32 uA sets the follower's gm, which with the switch sets the tracking delay at the sampling edge.
+xsource1 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource2 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource3 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource4 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource5 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource6 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource7 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xsource8 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+
+* follower
+* It sits in its own n-well tied to its output, so it has no body effect.
+xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 24 um2 for offset, l sets the level window
+
+* track switch
+xswitchn follow phi1 hold1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps at the low end
+xswitchp follow phi1_b hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 0.8 to 1.5 V, fast track
+
+* hold capacitor, three units
+xhold1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
+xhold2 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
+xhold3 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
+
+* wire loads
+cwire_follow follow vss 4f
+.ends

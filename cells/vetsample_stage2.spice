@@ -1,0 +1,28 @@
+* vetsample second stage
+.subckt vetsample_stage2 vdd vss hold1 vbn2 phi2 phi2_b hold2
+
+* follower and its sink
+* Wide and long, so it runs in weak inversion and its Vgs falls with temperature enough to close the level window.
+xfollower vdd hold1 follow vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion at 8 uA
+xsink1 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
+xsink2 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
+xsink3 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
+xsink4 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
+
+* track switch
+xswitchn follow phi2 hold2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 0.2 to 0.75 V
+xswitchp follow phi2_b hold2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, hold2 sits low
+
+* hold capacitor, 8 units
+xhold1 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold3 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold4 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold5 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold6 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold7 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+xhold8 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
+
+* wire loads
+cwire_follow follow vss 3f
+.ends

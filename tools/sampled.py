@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Ramp, sine and settling figures from the held samples of a vetsample bench.
+
+The bench writes its waveforms with ngspice's wrdata (wr_singlescale and
+wr_vecnames set) into waves.txt in its run folder.  A sample is taken at each
+falling edge of phi1, and its held output is read 40 ns after the next falling
+edge of phi2, which starts the stage-2 hold.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy
+
+TRIM_GAIN_RANGE = (0.6, 1.2)
+RAMP_OFFSET_INPUT_V = 0.4
+READ_DELAY_S = 40e-9
+COLUMNS = {
+    "supply": "v(vdd)",
+    "sample_phase": "v(xdut.phi1)",
+    "hold_phase": "v(xdut.phi2)",
+    "source": "v(source)",
+    "output": "v(vout)",
+}
+
+
+class SampleError(Exception):
+    pass
+
+
+def read_waves(text):
+    lines = text.splitlines()
+    if not lines:
+        raise SampleError("empty waveform file")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise SampleError("waveform file has no 'time' header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SampleError(f"line {number}: unreadable: {line[:80]!r}") from None
+        if len(row) != len(names):
+            raise SampleError(f"line {number}: {len(row)} values for {len(names)} columns")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SampleError("waveform file has fewer than two points")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise SampleError("waveform file holds a non-finite value")
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise SampleError("time does not increase")
+    waves = {name: table[:, column] for column, name in enumerate(names)}
+    missing = [name for name in COLUMNS.values() if name not in waves]
+    if missing:
+        raise SampleError(f"waveform file lacks {', '.join(missing)}")
+    return waves
+
+
+def crossings(time, value, level, direction):
+    """Times at which value passes level, rising or falling, by linear interpolation."""
+    above = value > level
+    if direction == "fall":
+        found = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    elif direction == "rise":
+        found = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        raise ValueError(direction)
+    share = (level - value[found]) / (value[found + 1] - value[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def held_samples(waves, start, count, read_delay=READ_DELAY_S):
+    time = waves["time"]
+    level = numpy.median(waves[COLUMNS["supply"]]) / 2
+    sampling = crossings(time, waves[COLUMNS["sample_phase"]], level, "fall")
+    holding = crossings(time, waves[COLUMNS["hold_phase"]], level, "fall")
+    sampling = sampling[sampling >= start]
+    if len(sampling) < count:
+        raise SampleError(f"found {len(sampling)} sampling edges after {start:g} s, need {count}")
+    sampling = sampling[:count]
+    reads = []
+    for index, instant in enumerate(sampling):
+        later = holding[holding > instant]
+        if len(later) == 0:
+            raise SampleError(f"sample {index} has no stage-2 hold")
+        if index + 1 < count and later[0] >= sampling[index + 1]:
+            raise SampleError(f"sample {index} has no stage-2 hold before the next sample")
+        reads.append(later[0] + read_delay)
+    reads = numpy.array(reads)
+    if reads[-1] > time[-1]:
+        raise SampleError("the run ends before the last read")
+    return {
+        "sampling": sampling,
+        "reads": reads,
+        "source": numpy.interp(sampling, time, waves[COLUMNS["source"]]),
+        "held": numpy.interp(reads, time, waves[COLUMNS["output"]]),
+    }
+
+
+def input_referred(error, gain):
+    # Errors are divided by a chain gain below one, so that a figure in mV
+    # reads directly against half an LSB of the input window after gain trim.
+    return error / min(gain, 1.0)
+
+
+def endpoint_figures(source, held):
+    span = source[-1] - source[0]
+    if span <= 0:
+        raise SampleError("the ramp does not rise")
+    gain = (held[-1] - held[0]) / span
+    if gain <= 0:
+        raise SampleError(f"endpoint gain {gain:.4g} is not positive")
+    line = held[0] + gain * (source - source[0])
+    inl = numpy.max(numpy.abs(held - line))
+    offset = held[0] + gain * (RAMP_OFFSET_INPUT_V - source[0]) - RAMP_OFFSET_INPUT_V
+    return {
+        "inl_mv": 1e3 * input_referred(inl, gain),
+        "gain": gain,
+        "offset_mv": 1e3 * offset,
+    }
+
+
+def trimmed_fit_error(source, held, gain_range=TRIM_GAIN_RANGE):
+    """Largest residual after an offset and gain fit with the gain held to the trim range."""
+    if numpy.ptp(source) <= 0:
+        raise SampleError("the source does not move")
+    gain, intercept = numpy.polyfit(source, held, 1)
+    low, high = gain_range
+    if not low <= gain <= high:
+        gain = min(max(gain, low), high)
+        intercept = numpy.mean(held - gain * source)
+    residual = numpy.max(numpy.abs(held - intercept - gain * source))
+    return {"fit_error_mv": 1e3 * input_referred(residual, gain), "fit_gain": gain}
+
+
+def settling_error(source, held, settled_cycles=4):
+    """Worst read error around every input step.
+
+    The sample whose hold sees the step is compared with the read before it,
+    which has the same input, and the first sample at the new level is
+    compared with the read settled_cycles later, which has the same input.
+    """
+    steps = numpy.nonzero(numpy.abs(numpy.diff(source)) > 0.05)[0] + 1
+    if len(steps) == 0:
+        raise SampleError("no input step found")
+    errors = []
+    for first in steps:
+        held_through = first - 1
+        if held_through < 1 or abs(source[held_through - 1] - source[held_through]) > 1e-3:
+            raise SampleError(f"no settled read before the step at sample {first}")
+        later = first + settled_cycles
+        if later >= len(source) or numpy.ptp(source[first:later + 1]) > 1e-3:
+            raise SampleError(f"no settled read {settled_cycles} cycles after the step at sample {first}")
+        errors.append(abs(held[held_through] - held[held_through - 1]))
+        errors.append(abs(held[first] - held[later]))
+    return {"error_mv": 1e3 * max(errors), "steps": len(steps)}
+
+
+def held_offset(source, held):
+    return {"offset_mv": 1e3 * numpy.mean(held - source)}
+
+
+def run_difference(held, reference):
+    """Largest difference between the same samples of two runs."""
+    if len(held) != len(reference):
+        raise SampleError(f"{len(held)} samples against {len(reference)} in the reference run")
+    return {"error_mv": 1e3 * numpy.max(numpy.abs(held - reference))}
+
+
+FIGURES = {
+    "ramp": (endpoint_figures, ("inl_mv", "gain", "offset_mv")),
+    "sine": (trimmed_fit_error, ("fit_error_mv",)),
+    "settle": (settling_error, ("error_mv",)),
+    "offset": (held_offset, ("offset_mv",)),
+    "powerup": (None, ("error_mv",)),
+}
+
+
+def load_samples(path, start, count):
+    with open(path) as handle:
+        return held_samples(read_waves(handle.read()), start, count)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=sorted(FIGURES))
+    parser.add_argument("--start", type=float, required=True, help="first sampling edge taken, s")
+    parser.add_argument("--count", type=int, required=True, help="samples taken")
+    parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--reference", help="waveform file of the reference run, for powerup "
+                        "(default: reference.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = arguments.waves or os.path.join(folder, "waves.txt")
+    try:
+        samples = load_samples(path, arguments.start, arguments.count)
+        function, names = FIGURES[arguments.kind]
+        if arguments.kind == "powerup":
+            reference = load_samples(arguments.reference or os.path.join(folder, "reference.txt"),
+                                     arguments.start, arguments.count)
+            figures = run_difference(samples["held"], reference["held"])
+        else:
+            figures = function(samples["source"], samples["held"])
+    except (OSError, SampleError) as error:
+        print(f"error: {arguments.kind}: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
