@@ -20,10 +20,11 @@ xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 ad=17.
 xswitchn follow phi1 hold1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps at the low end
 xswitchp follow phi1_b hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 0.8 to 1.5 V, fast track
 
-* hold capacitor, three units
+* hold capacitor, two units
+* C1 is kept small because its charging time adds to the delay at the sampling edge, which the
+* sine row sees as an error. The SF2 gate adds to it, and kT/C stays inside the noise row.
 xhold1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
 xhold2 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
-xhold3 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
 
 * wire loads
 cwire_follow follow vss 4f

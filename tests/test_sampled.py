@@ -275,3 +275,10 @@ def test_command_powerup_same_run_reads_zero():
     result = run_script("powerup", "--start", "150e-9", "--count", "1", "--waves", path, "--reference", path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "error_mv = 0"
+
+
+def test_committed_cases_match_their_generator(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_cases, "HERE", tmp_path)
+    make_cases.main()
+    for name in ("ramp_bowed.waves", "garbled.waves"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()

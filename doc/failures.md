@@ -1,0 +1,77 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Unless a note says otherwise, every figure
+comes from `signoff sim` of the project's benches at one corner on the schematic, in a working
+copy with the cells as they were at that step. Until the clock generator existed, those runs
+drove phi1, phi1_b, phi2 and phi2_b from ideal pulse sources with 0.3 ns edges and 2 ns gaps in
+place of it. The sine attempts 1 to 3, the stage-1 step and the kickback figures below are from
+such runs.
+
+## Level window at ff_hot with a short SF1
+
+The first DC sweep of the chain, with SF1 at W 112 L 0.18, put hold2 at 0.083 V at ff_hot for a
+0.2 V input, which starves the stage-2 sink. The pfet threshold at L 0.18 is low enough that the
+whole chain sits too low at the hot fast corner. SF1 moved to L 0.25 and later L 0.2 with more
+current, which lifts hold2 to about 0.2 V at ff_hot and leaves vout at 1.52 V at ss_cold.
+
+## Stage-1 tracking delay fails the sine row
+
+With SF1 at 4 uA, a 150 fF C1 and a TG1 pfet of W 1, the sine fit error at tt was 8.8 mV. A fit
+with a free delay showed an effective delay of 4 ns between the source and the held sample, and
+a delay of tau costs 1.37 mV per ns on a 400 mVpp, 1.09 MHz sine. The pfet follower in this PDK
+has a gm/Id of only 15 to 19 per volt at every width tried, so its delay is set by current and
+by the capacitance on its output. The attempts, all at tt unless named:
+
+| Attempt | Change | Sine fit error |
+|---|---|---|
+| 1 | SF1 12 uA, W 120 L 0.25 | 5.38 mV |
+| 2 | TG1 nfet W 1, pfet W 3 | 3.43 mV |
+| 3 | C1 three units, SF1 16 uA, bias line filters | 3.53 mV |
+| 4 | SF1 32 uA, W 120 L 0.2, TG1 nfet W 3, pfet W 8 | 2.61 mV tt, 3.25 mV ff_hot |
+| 5 | nfet units W 8 L 2, output source 12 uA | 2.46 mV tt, 3.12 mV ff_hot |
+| 6 | SF1 40 uA (not kept: ss_cold stage-1 margin 57 mV, tt worse) | 2.48 mV tt, 3.09 mV ff_hot |
+| 7 | C1 two units | 2.25 mV tt, 2.97 mV ff_hot, 2.41 mV ss_cold |
+
+Attempts 4 to 7 ran with the clock generator. Attempt 7 is the design, and the whole
+`signoff run signoff/vetsample.toml` of the committed cells gives 2.49 mV at tt and 2.88 mV at
+ff_hot. The remaining error is about 1.5 ns of delay and 0.7 to 1.1 mV of
+harmonic residual, most of it second order from the stage-2 body effect.
+
+## Stage 1 too slow for a step inside the stage-2 hold
+
+The settle bench steps the input 25 ns into a stage-2 hold, which leaves stage 1 about 25 ns to
+follow. At 4 uA the rising step slews onto C1 at about 20 mV/ns and the first sample after the
+step was 11 mV short at tt. The larger SF1 current of the sine fix also cures this.
+
+## Bias noise dominates the chain noise
+
+The first noise run gave 566 uV at 105 C, with the reference diode and the 1:4 mirror as the two
+largest contributors, because the lines carried their noise unfiltered into every current
+source. Each line now passes a long-channel switch into a gate capacitor, which brought the
+estimate to 418 uV with C1 of four units.
+
+## Kickback on the bias lines moves the held output
+
+With the lines unfiltered, the 0.4 V step of the stage-1 output coupled through the source
+devices into vbp1, through the pfet diode into vbp3, and moved vout by 1.7 mV during a hold. The
+line filters hold each line on its own capacitor.
+
+## Output follower still moving when the stage-2 switch opens
+
+At ss_cold the settling figure was 5.1 mV, with the first sample after a rising step 5 mV above
+its final value. vout was still slewing at 8 uA into 0.5 pF when TG2 opened, and its remaining
+movement coupled back into C2 through the gate capacitance of the 36 um2 SF3. The output source
+is now 12 uA, which gave 2.46 mV at ss_cold.
+
+## Offset sigma above 4 mV
+
+With nfet units of W 4 L 1 the offset sigma was 4.31 mV (30 samples, `signoff run`). The 4 um2
+reference diode shifts every current of the chain at once. The nfet unit is now W 8 L 2 with the
+same W/L, which gave 3.06 mV.
+
+## pfet diode smaller than planned
+
+The plan asked for a pfet diode of at least 60 um2 at 8 uA and lines of at most 0.3 pF. The
+output source carries the same current at the same density as the diode, so a 60 um2 diode
+would put the same gate area on the output line. The diode is two 16 um2 units, and the offset
+sigma above is measured with it.
