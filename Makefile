@@ -1,5 +1,5 @@
 CONFIG := signoff/vetsample.toml
-BENCHES := power ramp sine settle noise offset powerup headroom powerdown
+BENCHES := levels power ramp sine settle noise offset powerup headroom powerdown clocks
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
@@ -10,10 +10,13 @@ all: typical
 deps:
 	$(PYTHON) -m pip install $(PIP_FLAGS) -r requirements.txt
 
-# every bench once at the typical corner, then the table signoff leaves for each
+# every bench once at the typical corner, with its figures and rows
 typical: deps
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench | head -n 1 || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical.$$bench.log 2>&1; \
+		status=$$?; grep -v '^Not a sign-off' build/typical.$$bench.log; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 unit: deps

@@ -42,10 +42,11 @@ second reading of the plan added the last two rows.
    * - The level window does not close with a 12 uA output follower or a narrow SF2, and the
        skewed corners are short by about 0.1 V.
      - serious
-     - The window was checked at DC at tt, ss_cold and ff_hot before any transient work. SF2 is
-       wide in weak inversion and SF3 is a short-channel 36 um2 device. The skewed corners are
-       crossings.
-     - rows saturation_margin, output_low and output_high at every corner; crossings pending
+     - The window was checked at DC at tt, ss_cold and ff_hot before any transient work, and the
+       levels bench prints it in every run. SF2 is wide in weak inversion and SF3 is a
+       short-channel 36 um2 device. The skewed corners are crossings.
+     - levels bench; rows saturation_margin, output_low and output_high at every corner;
+       crossings pending
    * - A stage-1 body fault cannot move a model figure.
      - serious
      - The model fault is TG1 without its pfet. The model and that fault are not built yet.
@@ -69,9 +70,9 @@ second reading of the plan added the last two rows.
    * - en against clk can leave one phase high or overlap the phases on release.
      - minor
      - en forces both phases low at the clock generator input. The power-up bench releases en
-       37 ns after a clk edge. The release at several phases is checked by the clock
-       generator's own bench.
-     - row powerup; clock generator bench (outside the sign-off); crossing record pending
+       37 ns after a clk edge. The clock generator bench releases en at eight phases of clk
+       and measures the gaps.
+     - rows powerup, phase_gap_release and phase_skew; whole-circuit release record pending
    * - kT/C1 referred to the input was miscounted.
      - minor
      - The noise bench measures the capacitance of each hold node at its corner and refers

@@ -1,0 +1,38 @@
+vetsample level plan bench
+* The signal blocks sit in track with static phases, so the chain is read at DC at both ends
+* of the input range against the level window.
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+iref vdd iref 2u
+vsource source 0 0.2
+rsource source vin 20k
+vphi phi 0 {vdd}
+vphi_b phi_b 0 0
+cload vout 0 0.5p
+
+xbias vdd 0 iref en vbp1 vbn2 vbp3 vetsample_bias
+xstage1 vdd 0 vin vbp1 phi phi_b hold1 vetsample_stage1
+xstage2 vdd 0 hold1 vbn2 phi phi_b hold2 vetsample_stage2
+xoutput vdd 0 hold2 vbp3 vout vetsample_output
+
+.control
+dc vsource 0.2 0.6 0.4
+let hold1_low_v = v(hold1)[0]
+let hold1_high_v = v(hold1)[1]
+let hold2_low_v = v(hold2)[0]
+let hold2_high_v = v(hold2)[1]
+let vout_low_v = v(vout)[0]
+let vout_high_v = v(vout)[1]
+let stage1_headroom_v = v(vdd)[1] - v(hold1)[1]
+let output_headroom_v = v(vdd)[1] - v(vout)[1]
+echo "hold1_low_v = $&hold1_low_v"
+echo "hold1_high_v = $&hold1_high_v"
+echo "hold2_low_v = $&hold2_low_v"
+echo "hold2_high_v = $&hold2_high_v"
+echo "vout_low_v = $&vout_low_v"
+echo "vout_high_v = $&vout_high_v"
+echo "stage1_headroom_v = $&stage1_headroom_v"
+echo "output_headroom_v = $&output_headroom_v"
+.endc
+.end
