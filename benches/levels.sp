@@ -2,19 +2,8 @@ vetsample level plan bench
 * The signal blocks sit in track with static phases, so the chain is read at DC at both ends
 * of the input range against the level window.
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-iref vdd iref 2u
+.include benches/track.spice
 vsource source 0 0.2
-rsource source vin 20k
-vphi phi 0 {vdd}
-vphi_b phi_b 0 0
-cload vout 0 0.5p
-
-xbias vdd 0 iref en vbp1 vbn2 vbp3 vetsample_bias
-xstage1 vdd 0 vin vbp1 phi phi_b hold1 vetsample_stage1
-xstage2 vdd 0 hold1 vbn2 phi phi_b hold2 vetsample_stage2
-xoutput vdd 0 hold2 vbp3 vout vetsample_output
 
 .control
 dc vsource 0.2 0.6 0.4

@@ -105,7 +105,7 @@ While designing, one bench is run at one corner with
 | Folder | Contents |
 |---|---|
 | cells | one block a file, and the top level |
-| benches | ngspice decks, one a row group, and their shared fixture |
+| benches | ngspice decks, one a row group, the clocked fixture (harness.spice) and the tracking fixture (track.spice) |
 | tools | tools/sampled.py, the sample, ramp, sine, settling, offset and power-up figures |
 | tests | tests of tools/sampled.py, their cases, and the planted faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
