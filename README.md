@@ -21,32 +21,6 @@ cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates.
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
-## Operation
-
-The sampling instant is the falling edge of phi1, just after the rising edge of clk. While clk
-is high, stage 1 holds on C1 and stage 2 tracks it onto C2. While clk is low, stage 2 holds,
-the output follower presents C2 to the comparators, and stage 1 tracks the next input. The
-comparators read vout 40 ns after phi2 falls. With en low both phases are held low, the bias
-lines are parked at their rails and the circuit draws leakage only.
-
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | 1.71 to 1.89 V, -40 to 105 C |
-| vin | input | 0.2 to 0.6 V through a 20 kOhm divider |
-| clk | input | 10 MHz, 50% duty, 1.8 V CMOS |
-| en | input | high to operate, low for power-down |
-| iref | input | 2 uA from vdd into the pin, switched off upstream while en is low |
-| vout | output | held sample into 0.5 pF |
-
-| Block | File | Contents |
-|---|---|---|
-| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three filtered and switchable lines |
-| vetsample_stage1 | cells/vetsample_stage1.spice | 24 um2 pfet follower at 32 uA in its own well, transmission gate, C1 of two units |
-| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower, 8 uA sink in four fingers, transmission gate, C2 of eight units |
-| vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
-| vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
-| vetsample | cells/vetsample.spice | top level with the estimated wire loads between blocks |
-
 ## Results
 
 The figures below come from one whole `signoff run signoff/vetsample.toml` of the committed
@@ -85,6 +59,32 @@ The phase rows are the project's own rows on the clock generator bench.
 | phase_gap | at least 0.5 | 1.9828 | ns | ff_hot | 1.9828 to 2.283 | met on the schematic |
 | phase_gap_release | at least 0.5 | 1.874 | ns | ff_hot | 1.874 to 2.1714 | met on the schematic |
 | phase_skew | at most 0.1 | 0.025 | ns | ss_cold | 0.0143 to 0.025 | met on the schematic |
+
+## Operation
+
+The sampling instant is the falling edge of phi1, just after the rising edge of clk. While clk
+is high, stage 1 holds on C1 and stage 2 tracks it onto C2. While clk is low, stage 2 holds,
+the output follower presents C2 to the comparators, and stage 1 tracks the next input. The
+comparators read vout 40 ns after phi2 falls. With en low both phases are held low, the bias
+lines are parked at their rails and the circuit draws leakage only.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 105 C |
+| vin | input | 0.2 to 0.6 V through a 20 kOhm divider |
+| clk | input | 10 MHz, 50% duty, 1.8 V CMOS |
+| en | input | high to operate, low for power-down |
+| iref | input | 2 uA from vdd into the pin, switched off upstream while en is low |
+| vout | output | held sample into 0.5 pF |
+
+| Block | File | Contents |
+|---|---|---|
+| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three filtered and switchable lines |
+| vetsample_stage1 | cells/vetsample_stage1.spice | 24 um2 pfet follower at 32 uA in its own well, transmission gate, C1 of two units |
+| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower, 8 uA sink in four fingers, transmission gate, C2 of eight units |
+| vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
+| vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
+| vetsample | cells/vetsample.spice | top level with the estimated wire loads between blocks |
 
 ## Building and checking
 
