@@ -2,7 +2,7 @@
 
 * supply and reference
 vdd vdd 0 {vdd}
-* The reference follows en, as the controller switches it off upstream of the pin.
+* the reference follows en, as the controller switches it off upstream of the pin.
 giref vdd iref en_drive 0 {2u/vdd}
 
 * clock and enable through their drivers

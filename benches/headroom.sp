@@ -7,7 +7,7 @@ ven en_drive 0 {vdd}
 vsource source 0 pwl(0 0.2 1.075u 0.2 1.076u 0.6)
 
 * shadow current sources
-* Each copies the drain and gate voltages of a current source of the circuit, so its vdsat is read
+* each copies the drain and gate voltages of a current source of the circuit, so its vdsat is read
 * under the same bias on the schematic and on an extracted netlist, whose devices are renamed.
 bstage1_drain stage1_drain 0 v=v(xdut.xstage1.follow)
 bstage1_gate stage1_gate 0 v=v(xdut.vbp1)

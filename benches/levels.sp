@@ -1,5 +1,5 @@
 vetsample level plan bench
-* The signal blocks sit in track with static phases, so the chain is read at DC at both ends
+* the signal blocks sit in track with static phases, so the chain is read at DC at both ends
 * of the input range against the level window.
 
 .include benches/track.spice

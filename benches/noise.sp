@@ -1,13 +1,13 @@
 vetsample noise estimate bench
-* Both stages are held in track with static phases, so .noise sees the continuous-time chain.
-* The sampled kT/C of each hold capacitor is added in quadrature, referred to the input through
+* both stages are held in track with static phases, so .noise sees the continuous-time chain.
+* the sampled kT/C of each hold capacitor is added in quadrature, referred to the input through
 * the measured gains, because ngspice has no periodic noise analysis.
 
 .include benches/track.spice
 vsource source 0 dc 0.4 ac 1
 
 * hold capacitance probes
-* Spare stages with open switches and no bias give the capacitance of each hold node at this
+* spare stages with open switches and no bias give the capacitance of each hold node at this
 * corner from the current of an ac source on it.
 vprobe_input probe_input 0 0.4
 vprobe1 probe_hold1 0 dc 1.1 ac 1

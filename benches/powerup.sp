@@ -2,7 +2,7 @@ vetsample power-up bench
 .include cells/vetsample.spice
 .include benches/harness.spice
 
-* The input moves while the enable is low, and the enable rises 37 ns after a clk edge.
+* the input moves while the enable is low, and the enable rises 37 ns after a clk edge.
 .param release = 1.537u
 ven en_drive 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 vsource source 0 pwl(0 0.2 1u 0.2 1.001u 0.6)

@@ -1,5 +1,5 @@
 * vetsample signal blocks in track
-* Both switches are closed by static phases. The deck that includes this defines vsource.
+* both switches are closed by static phases. The deck that includes this defines vsource.
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -6,7 +6,7 @@ xinvertp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xinvertn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, static
 
 * reference diode
-* The diode is never switched, so iref always sees a defined load, also in power-down.
+* the diode is never switched, so iref always sees a defined load, also in power-down.
 xreference iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
 
 * 1:4 mirror into the pfet diode
@@ -18,7 +18,7 @@ xdiode1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.6
 xdiode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
 
 * line switches and filters
-* Each line is fed through a long-channel switch into a gate capacitor. The pair filters the
+* each line is fed through a long-channel switch into a gate capacitor. The pair filters the
 * reference and diode noise, which otherwise dominates the chain noise, and isolates the
 * stage-1 and output lines from each other's kickback.
 xswitch2 iref en vbn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter resistor

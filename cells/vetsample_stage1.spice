@@ -13,7 +13,7 @@ xsource7 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.
 xsource8 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
 
 * follower
-* It sits in its own n-well tied to its output, so it has no body effect.
+* it sits in its own n-well tied to its output, so it has no body effect.
 xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 24 um2 for offset, l sets the level window
 
 * track switch

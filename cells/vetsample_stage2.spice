@@ -2,7 +2,7 @@
 .subckt vetsample_stage2 vdd vss hold1 vbn2 phi2 phi2_b hold2
 
 * follower and its sink
-* Wide and long, so it runs in weak inversion and its Vgs falls with temperature enough to close the level window.
+* wide and long, so it runs in weak inversion and its Vgs falls with temperature enough to close the level window.
 xfollower vdd hold1 follow vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion at 8 uA
 xsink1 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
 xsink2 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA

@@ -103,7 +103,7 @@ def held_samples(waves, start, count, read_delay=READ_DELAY_S):
 
 
 def input_referred(error, gain):
-    # Errors are divided by a chain gain below one, so that a figure in mV
+    # errors are divided by a chain gain below one, so that a figure in mV
     # reads directly against half an LSB of the input window after gain trim.
     return error / min(gain, 1.0)
 
