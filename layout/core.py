@@ -1,0 +1,331 @@
+import math
+import sys
+
+import klayout.db as kdb
+
+# sky130 layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+# rules used below, in um
+GRID = 0.005
+SD = 0.29            # source or drain region between gates, one contact wide
+CONTACT = 0.17
+CONTACT_PITCH = 0.34
+MCON_PITCH = 0.36
+IMPLANT_ENCLOSURE = 0.125
+WELL_ENCLOSURE = 0.18
+WELL_SPACE = 1.27
+TAP_WIDTH = 0.41
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    """One cell being drawn, with its layers looked up once."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.layers = {}
+        self.ports = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        self.cell.shapes(self.layer(spec)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        return (x1, y1, x2, y2)
+
+    def label(self, spec, text, x, y):
+        self.cell.shapes(self.layer(LABEL[spec])).insert(kdb.Text(text, kdb.Trans(nm(x), nm(y))))
+
+    def pin(self, spec, text, x1, y1, x2, y2):
+        self.box(spec, x1, y1, x2, y2)
+        self.box(PIN[spec], x1, y1, x2, y2)
+        self.label(spec, text, (x1 + x2) / 2, (y1 + y2) / 2)
+        self.ports[text] = (spec, x1, y1, x2, y2)
+
+    def place(self, other, x, y, mirror_x=False):
+        trans = kdb.Trans(kdb.Trans.M0 if mirror_x else kdb.Trans.R0, nm(x), nm(y))
+        self.cell.insert(kdb.CellInstArray(other.cell.cell_index(), trans))
+
+    def bbox(self):
+        box = self.cell.bbox()
+        return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def cuts(start, stop, size, pitch, enclosure):
+    """Centres of a row of cuts inside [start, stop], centred."""
+    room = stop - start - 2 * enclosure
+    count = max(1, int(math.floor((room - size) / pitch + 1e-9)) + 1)
+    span = (count - 1) * pitch
+    first = snap((start + stop) / 2 - span / 2)
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+# contacts and vias
+
+def contact_column(drawing, x, y1, y2):
+    """Diffusion or tap contacts along x between y1 and y2, with li1 and met1 strips over them."""
+    positions = cuts(y1, y2, CONTACT, CONTACT_PITCH, 0.06)
+    for y in positions:
+        drawing.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box(LI, x - 0.085, positions[0] - 0.165, x + 0.085, positions[-1] + 0.165)
+    for y in cuts(y1, y2, CONTACT, MCON_PITCH, 0.08):
+        drawing.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box(MET1, x - 0.115, y1, x + 0.115, y2)
+
+
+def via1(drawing, x, y):
+    drawing.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    drawing.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    drawing.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(drawing, x, y):
+    drawing.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    drawing.box(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    drawing.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(drawing, x, y):
+    drawing.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    drawing.box(MET3, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    drawing.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def poly_contact(drawing, x1, x2, y):
+    """A horizontal poly strap from x1 to x2 centred on y, contacted to li1 and met1 along its length."""
+    if x2 - x1 < 0.45:
+        centre = (x1 + x2) / 2
+        x1, x2 = snap(centre - 0.225), snap(centre + 0.225)
+    drawing.box(POLY, x1, y - 0.165, x2, y + 0.165)
+    drawing.box(NPC, x1 - 0.02, y - 0.185, x2 + 0.02, y + 0.185)
+    for x in cuts(x1, x2, CONTACT, CONTACT_PITCH, 0.08):
+        drawing.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box(LI, x1 + 0.0, y - 0.085, x2 - 0.0, y + 0.085)
+    for x in cuts(x1, x2, CONTACT, MCON_PITCH, 0.08):
+        drawing.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box(MET1, x1, y - 0.145, x2, y + 0.145)
+
+
+# transistors
+
+class Row:
+    """Geometry of a drawn transistor row, for the block that routes it."""
+
+    def __init__(self):
+        self.columns = []     # x of each source or drain column, left to right
+        self.kinds = []       # 'source', 'drain' or 'outer' for each column
+        self.gates = []       # (x1, x2) of each active gate
+        self.dummies = []     # (x1, x2) of each dummy gate
+        self.bottom = 0.0     # lower edge of the diffusion
+        self.top = 0.0        # upper edge of the diffusion
+        self.left = 0.0
+        self.right = 0.0
+        self.gate_y = 0.0     # centre of the gate strap
+        self.dummy_y = 0.0    # centre of the dummy gate strap
+
+
+def mos_row(drawing, x0, y0, kind, width, length, fingers, dummies=0, gate_side="top",
+            first="source", implant=True):
+    """A row of fingers on one diffusion, gates strapped on gate_side, dummies at both ends.
+
+    The end columns are sources when fingers is even. A dummy finger gets its own strap on
+    the other side and ties, with the outer column beyond it, to the end source column, so
+    that it is a shorted device.
+    """
+    row = Row()
+    count = fingers + 2 * dummies
+    pitch = length + SD
+    row.left = x0
+    row.right = snap(x0 + SD * (count + 1) + length * count)
+    row.bottom = y0
+    row.top = snap(y0 + width)
+    drawing.box(DIFF, row.left, row.bottom, row.right, row.top)
+    if implant:
+        drawing.box(NSDM if kind == "n" else PSDM, row.left - IMPLANT_ENCLOSURE, row.bottom - IMPLANT_ENCLOSURE,
+                    row.right + IMPLANT_ENCLOSURE, row.top + IMPLANT_ENCLOSURE)
+
+    # columns
+    for index in range(count + 1):
+        x = snap(x0 + SD / 2 + index * pitch)
+        row.columns.append(x)
+        inner = index - dummies
+        if inner < 0 or inner > fingers:
+            row.kinds.append("outer")
+        elif inner % 2 == 0:
+            row.kinds.append(first)
+        else:
+            row.kinds.append("drain" if first == "source" else "source")
+        contact_column(drawing, x, row.bottom, row.top)
+
+    # gates
+    strap_y = row.top + 0.365 if gate_side == "top" else row.bottom - 0.365
+    dummy_y = row.bottom - 0.45 if gate_side == "top" else row.top + 0.45
+    row.gate_y = strap_y
+    row.dummy_y = dummy_y
+    for index in range(count):
+        x1 = snap(x0 + SD + index * pitch)
+        x2 = snap(x1 + length)
+        active = dummies <= index < dummies + fingers
+        if active:
+            row.gates.append((x1, x2))
+            y_end = strap_y
+        else:
+            row.dummies.append((x1, x2))
+            y_end = dummy_y
+        drawing.box(POLY, x1, min(row.bottom - 0.13, y_end), x2, max(row.top + 0.13, y_end))
+    gate_left, gate_right = row.gates[0][0], row.gates[-1][1]
+    poly_contact(drawing, gate_left, gate_right, strap_y)
+
+    # each dummy, its outer column and the end column are one net
+    for side in range(dummies and 2):
+        outer = 0 if side == 0 else count
+        end = dummies if side == 0 else count - dummies
+        x_outer, x_end = row.columns[outer], row.columns[end]
+        for x1, x2 in row.dummies[side * dummies:(side + 1) * dummies]:
+            dummy_strap(drawing, x1, x2, dummy_y)
+        edge = row.bottom if gate_side == "top" else row.top
+        for x in (x_outer, x_end):
+            drawing.box(MET1, x - 0.115, edge, x + 0.115, dummy_y)
+        drawing.box(MET1, x_outer, dummy_y - 0.145, x_end, dummy_y + 0.145)
+    return row
+
+
+def dummy_strap(drawing, x1, x2, y):
+    """Poly pad on a dummy finger, wide enough for one contact."""
+    centre = (x1 + x2) / 2
+    half = max(0.165, (x2 - x1) / 2)
+    drawing.box(POLY, centre - half, y - 0.165, centre + half, y + 0.165)
+    drawing.box(NPC, centre - half - 0.02, y - 0.185, centre + half + 0.02, y + 0.185)
+    drawing.box(LICON, centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+    drawing.box(LI, centre - 0.085, y - 0.165, centre + 0.085, y + 0.165)
+    drawing.box(MCON, centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+    drawing.box(MET1, centre - 0.115, y - 0.145, centre + 0.115, y + 0.145)
+
+
+def tap_row(drawing, x1, x2, y, kind):
+    """A contacted substrate (kind 'p') or well (kind 'n') tap strip of TAP_WIDTH along x."""
+    drawing.box(TAP, x1, y, x2, y + TAP_WIDTH)
+    drawing.box(PSDM if kind == "p" else NSDM, x1 - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
+                x2 + IMPLANT_ENCLOSURE, y + TAP_WIDTH + IMPLANT_ENCLOSURE)
+    centre = y + TAP_WIDTH / 2
+    for x in cuts(x1, x2, CONTACT, CONTACT_PITCH, 0.06):
+        drawing.box(LICON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+    drawing.box(LI, x1 + 0.0, centre - 0.085, x2 - 0.0, centre + 0.085)
+    for x in cuts(x1, x2, CONTACT, MCON_PITCH, 0.08):
+        drawing.box(MCON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+    drawing.box(MET1, x1, centre - 0.145, x2, centre + 0.145)
+    return centre
+
+
+# capacitors
+
+MIM_UNIT = 4.2
+MIM_PITCH = 6.0
+
+
+def mim_unit(drawing, x, y, size=MIM_UNIT):
+    """One cap_mim_m3_1 of size x size with its lower left capm corner at (x, y); met4 top plate."""
+    drawing.box(MET3, x - 0.3, y - 0.3, x + size + 0.3, y + size + 0.3)
+    drawing.box(CAPM, x, y, x + size, y + size)
+    positions = cuts(x, x + size, 0.2, 0.8, 0.3)
+    for vx in positions:
+        for vy in cuts(y, y + size, 0.2, 0.8, 0.3):
+            drawing.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    drawing.box(MET4, x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
+
+
+# bias
+
+def draw_bias(layout):
+    drawing = Drawing(layout, "vetsample_bias")
+    return drawing
+
+
+# first stage
+
+def draw_stage1(layout):
+    drawing = Drawing(layout, "vetsample_stage1")
+    return drawing
+
+
+# second stage
+
+def draw_stage2(layout):
+    drawing = Drawing(layout, "vetsample_stage2")
+    return drawing
+
+
+# output follower
+
+def draw_output(layout):
+    drawing = Drawing(layout, "vetsample_output")
+    return drawing
+
+
+# clock generator
+
+def draw_clocks(layout):
+    drawing = Drawing(layout, "vetsample_clocks")
+    return drawing
+
+
+# top cell
+
+def draw_top(layout, blocks):
+    drawing = Drawing(layout, "vetsample")
+    return drawing
+
+
+def build(folder, names=None):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    blocks = {}
+    for draw in (draw_bias, draw_stage1, draw_stage2, draw_output, draw_clocks):
+        drawing = draw(layout)
+        blocks[drawing.cell.name] = drawing
+    top = draw_top(layout, blocks)
+    for drawing in list(blocks.values()) + [top]:
+        name = drawing.cell.name
+        if names and name not in names:
+            continue
+        if drawing.cell.bbox().empty():
+            continue
+        drawing.cell.write(f"{folder}/{name}.gds")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])
