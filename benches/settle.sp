@@ -6,11 +6,11 @@ vetsample settling bench
 ven en_drive 0 {vdd}
 vsource source 0 pwl(0 0.2 0.875u 0.2 0.876u 0.6 1.375u 0.6 1.376u 0.2)
 
-.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout) v(xdut.vbp1) v(xdut.vbn2) v(xdut.vbp3)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 1.95u
-wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout) v(xdut.vbp1) v(xdut.vbn2) v(xdut.vbp3)
 .endc
 .end

@@ -140,6 +140,29 @@ def test_settle_too_short_after_step_fails():
         sampled.settling_error(source[:15], held[:15])
 
 
+@pytest.mark.parametrize("kicks, expected", [
+    ((0.5e-3, 2e-3, 1e-3), 2.0),
+    ((2e-3, 0.5e-3, 1e-3), 2.0),
+    ((0.2e-3, 0.1e-3, 3e-3), 3.0),
+])
+def test_line_excursion_takes_the_largest_line(kicks, expected):
+    settled = numpy.array([1.1, 1.1, 1.1, 1.1, 1.1, 1.1])
+    lines = {}
+    for name, kick in zip(("vbp1", "vbn2", "vbp3"), kicks):
+        trace = settled.copy()
+        trace[3] -= kick
+        trace[4] -= kick / 2
+        lines[name] = trace
+    figures = sampled.line_excursion(lines)
+    assert figures["line_excursion_mv"] == pytest.approx(expected, rel=1e-6)
+    assert figures["vbp1_excursion_mv"] == pytest.approx(1e3 * kicks[0], rel=1e-6)
+
+
+def test_line_excursion_needs_every_line():
+    with pytest.raises(sampled.SampleError):
+        sampled.line_excursion({"vbp1": numpy.ones(4), "vbn2": numpy.ones(4)})
+
+
 # waveforms
 
 def test_samples_taken_at_falling_phi1_and_read_in_hold():
@@ -231,6 +254,12 @@ def test_command_missing_log_fails(tmp_path):
     result = run_script("sine", "--start", "0", "--count", "5", "--waves", str(tmp_path / "missing.waves"))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_command_settle_without_lines_fails():
+    result = run_script("settle", "--start", "150e-9", "--count", "5", "--waves", str(CASES / "ramp_bowed.waves"))
+    assert result.returncode != 0
+    assert "bias lines" in result.stderr
 
 
 def test_command_garbled_log_fails():

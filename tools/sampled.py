@@ -23,6 +23,11 @@ COLUMNS = {
     "source": "v(source)",
     "output": "v(vout)",
 }
+LINES = {
+    "vbp1": "v(xdut.vbp1)",
+    "vbn2": "v(xdut.vbn2)",
+    "vbp3": "v(xdut.vbp3)",
+}
 
 
 class SampleError(Exception):
@@ -99,6 +104,8 @@ def held_samples(waves, start, count, read_delay=READ_DELAY_S):
         "reads": reads,
         "source": numpy.interp(sampling, time, waves[COLUMNS["source"]]),
         "held": numpy.interp(reads, time, waves[COLUMNS["output"]]),
+        "lines": {name: numpy.interp(reads, time, waves[column])
+                  for name, column in LINES.items() if column in waves},
     }
 
 
@@ -161,6 +168,16 @@ def settling_error(source, held, settled_cycles=4):
     return {"error_mv": 1e3 * max(errors), "steps": len(steps)}
 
 
+def line_excursion(lines):
+    """Spread of each bias line over the reads, and the largest of them."""
+    missing = [name for name in LINES if name not in lines]
+    if missing:
+        raise SampleError(f"waveform file lacks the bias lines {', '.join(missing)}")
+    figures = {f"{name}_excursion_mv": 1e3 * numpy.ptp(lines[name]) for name in LINES}
+    figures["line_excursion_mv"] = max(figures.values())
+    return figures
+
+
 def held_offset(source, held):
     return {"offset_mv": 1e3 * numpy.mean(held - source)}
 
@@ -175,7 +192,8 @@ def run_difference(held, reference):
 FIGURES = {
     "ramp": (endpoint_figures, ("inl_mv", "gain", "offset_mv")),
     "sine": (trimmed_fit_error, ("fit_error_mv",)),
-    "settle": (settling_error, ("error_mv",)),
+    "settle": (settling_error, ("error_mv", "line_excursion_mv", "vbp1_excursion_mv",
+                                "vbn2_excursion_mv", "vbp3_excursion_mv")),
     "offset": (held_offset, ("offset_mv",)),
     "powerup": (None, ("error_mv",)),
 }
@@ -204,6 +222,9 @@ def main(argv=None):
             reference = load_samples(arguments.reference or os.path.join(folder, "reference.txt"),
                                      arguments.start, arguments.count)
             figures = run_difference(samples["held"], reference["held"])
+        elif arguments.kind == "settle":
+            figures = line_excursion(samples["lines"])
+            figures.update(function(samples["source"], samples["held"]))
         else:
             figures = function(samples["source"], samples["held"])
     except (OSError, SampleError) as error:
