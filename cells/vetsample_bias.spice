@@ -35,8 +35,4 @@ xswitch3p pgate en_b vbp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.
 xpark3 vbp3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds source off
 xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ line capacitor
 
-* wire loads
-cwire_iref iref vss 3f
-cwire_pgate pgate vss 3f
-cwire_en_b en_b vss 2f
 .ends

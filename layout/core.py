@@ -270,8 +270,261 @@ def mim_unit(drawing, x, y, size=MIM_UNIT):
 
 # bias
 
+def bias_vertical(drawing, layer, x, y1, y2, width=0.28):
+    drawing.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def bias_horizontal(drawing, layer, x1, x2, y, width=0.28):
+    drawing.box(layer, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
+
+
+def bias_drop(drawing, x, y_terminal, y_trunk):
+    """Terminal on met1 taken by via1 and a met2 wire to a met3 trunk."""
+    via1(drawing, x, y_terminal)
+    bias_vertical(drawing, MET2, x, y_terminal, y_trunk)
+    via2(drawing, x, y_trunk)
+
+
+def bias_tap(drawing, x1, x2, y, kind):
+    """tap_row trimmed to a whole number of contact pitches, so that li1 encloses the end contacts by 0.085."""
+    x1 = round(x1 / 0.01) * 0.01
+    length = math.floor((x2 - x1) / CONTACT_PITCH + 1e-9) * CONTACT_PITCH
+    return tap_row(drawing, x1, snap(x1 + length), y, kind)
+
+
+def bias_width(size, units=1, dummies=0):
+    count = size[2] * units + 2 * dummies
+    return snap(SD * (count + 1) + size[1] * count)
+
+
 def draw_bias(layout):
     drawing = Drawing(layout, "vetsample_bias")
+
+    # sizes as in the schematic: total width, length, fingers
+    unit = (8, 2, 2)
+    mirror_units = 4
+    diode = (16, 1, 2)
+    diode_units = 2
+    switch = (0.42, 2, 1)
+    park = (0.42, 0.15, 1)
+    inverter = (0.42, 0.15, 1)
+    filter_cap = (10, 10, 1)
+
+    space = 0.7
+    well_margin = 0.4
+    ndiff_to_well = 0.5
+
+    # contact_column leaves some mcon outside its li1 strip (at a 4 um finger, for one), so
+    # every column gets li1 over the whole diffusion height
+    def place(x, y, kind, size, units=1, dummies=0, gate_side="top", first="source"):
+        row = mos_row(drawing, x, y, kind, snap(size[0] / size[2]), size[1], size[2] * units,
+                      dummies, gate_side, first)
+        for column in row.columns:
+            drawing.box(LI, column - 0.085, row.bottom, column + 0.085, row.top)
+        return row
+
+    def middle(row):
+        return snap((row.bottom + row.top) / 2)
+
+    def gate_centre(row):
+        return snap((row.gates[0][0] + row.gates[-1][1]) / 2)
+
+    # levels
+    rail = 0.8
+    lower = 1.7
+    mirror_top = snap(lower + unit[0] / unit[2])
+    strap_low = snap(mirror_top + 0.365)
+    tap_y = snap(mirror_top + 1.0)
+    trunk_en = snap(mirror_top + 1.15)
+    trunk_pgate = snap(mirror_top + 1.9)
+    trunk_en_b = snap(mirror_top + 2.65)
+    upper = snap(mirror_top + 3.3)
+    strap_high = snap(upper - 0.365)
+    line_y = snap(upper + 1.0)
+    upper_top = snap(upper + max(filter_cap[0] / filter_cap[2], diode[0] / diode[2]))
+    vdd_bottom = snap(upper_top + 0.75)
+    ntap_y = snap(upper_top + 0.9)
+    top = snap(upper_top + 1.55)
+
+    # upper band, left well: inverter, line 1
+    well_left = 1.6
+    x = snap(well_left + well_margin)
+    inverter_p = place(x, upper, "p", inverter, gate_side="bottom")
+    x = snap(inverter_p.right + space)
+    switch1_p = place(x, upper, "p", switch, gate_side="bottom")
+    x = snap(switch1_p.right + space)
+    park1 = place(x, upper, "p", park, gate_side="bottom", first="drain")
+    x = snap(park1.right + space)
+    filter1 = place(x, upper, "p", filter_cap, gate_side="bottom")
+    well_left_end = snap(filter1.right + well_margin)
+
+    # lower band: inverter, line switches, reference and mirror row
+    inverter_n = place(inverter_p.left, snap(mirror_top - inverter[0] / inverter[2]), "n", inverter)
+    switch1_n = place(switch1_p.left, snap(mirror_top - switch[0] / switch[2]), "n", switch)
+    mirror_x = snap(switch1_n.right + space)
+    mirror = place(mirror_x, lower, "n", unit, units=mirror_units + 1, dummies=1)
+
+    # substrate gap between the wells: line 2
+    x = snap(well_left_end + ndiff_to_well)
+    switch2 = place(x, upper, "n", switch, gate_side="bottom", first="drain")
+    x = snap(switch2.right + space)
+    park2 = place(x, upper, "n", park, gate_side="bottom", first="drain")
+    x = snap(park2.right + space)
+    filter2 = place(x, upper, "n", filter_cap)
+
+    # upper band, right well: line 3 and the diode row, with switch 3 clear of the mirror row
+    line3_span = bias_width(filter_cap) + bias_width(park) + 2 * space
+    well_right = max(snap(filter2.right + ndiff_to_well), snap(mirror.right + space - line3_span - well_margin))
+    x = snap(well_right + well_margin)
+    filter3 = place(x, upper, "p", filter_cap, gate_side="bottom")
+    x = snap(filter3.right + space)
+    park3 = place(x, upper, "p", park, gate_side="bottom")
+    x = snap(park3.right + space)
+    switch3_p = place(x, upper, "p", switch, gate_side="bottom", first="drain")
+    x = snap(switch3_p.right + space)
+    diodes = place(x, upper, "p", diode, units=diode_units, dummies=1, gate_side="bottom")
+    well_right_end = snap(diodes.right + well_margin)
+    switch3_n = place(switch3_p.left, snap(mirror_top - switch[0] / switch[2]), "n", switch, first="drain")
+    width = snap(well_right_end + 0.6)
+
+    # wells and taps
+    drawing.box(NWELL, well_left, snap(upper - well_margin), well_left_end, snap(top - 0.05))
+    drawing.box(NWELL, well_right, snap(upper - well_margin), well_right_end, snap(top - 0.05))
+    bias_tap(drawing, well_left + well_margin, well_left_end - well_margin, ntap_y, "n")
+    bias_tap(drawing, well_right + well_margin, well_right_end - well_margin, ntap_y, "n")
+    bias_tap(drawing, 0.3, width - 0.3, 0.195, "p")
+    channel_tap = bias_tap(drawing, 0.3, width - 0.3, tap_y, "p")
+
+    # rails, and the channel tap tied to vss at both ends
+    drawing.pin(MET1, "vss", 0, 0, width, rail)
+    drawing.pin(MET1, "vdd", 0, vdd_bottom, width, top)
+    drawing.box(MET1, 0.3, channel_tap - 0.145, snap(width - 0.3), channel_tap + 0.145)
+    for x in (0.45, snap(width - 0.45)):
+        bias_vertical(drawing, MET1, x, rail, snap(channel_tap + 0.145), width=0.3)
+
+    def to_vdd(x, y):
+        drawing.box(MET1, x - 0.115, y, x + 0.115, vdd_bottom)
+
+    def to_vss(x, y):
+        drawing.box(MET1, x - 0.115, rail, x + 0.115, y)
+
+    trunks = {trunk_en: [0.5], trunk_pgate: [], trunk_en_b: []}
+
+    def drop(x, y, trunk):
+        bias_drop(drawing, x, y, trunk)
+        trunks[trunk].append(x)
+
+    # inverter: gates tabbed out to the left to clear the output wire
+    tab = snap(inverter_p.left - 0.55)
+    for row in (inverter_n, inverter_p):
+        drawing.box(MET1, tab - 0.15, row.gate_y - 0.145, row.gates[0][0], row.gate_y + 0.145)
+        via1(drawing, tab, row.gate_y)
+    bias_vertical(drawing, MET2, tab, inverter_n.gate_y, inverter_p.gate_y)
+    via2(drawing, tab, trunk_en)
+    trunks[trunk_en].append(tab)
+    to_vss(inverter_n.columns[0], inverter_n.bottom)
+    to_vdd(inverter_p.columns[0], inverter_p.top)
+    output = inverter_n.columns[1]
+    via1(drawing, output, middle(inverter_n))
+    via1(drawing, output, middle(inverter_p))
+    bias_vertical(drawing, MET2, output, middle(inverter_n), middle(inverter_p))
+    via2(drawing, output, trunk_en_b)
+    trunks[trunk_en_b].append(output)
+
+    # transmission gates from pgate onto lines 1 and 3
+    line_x = {}
+    for name, low, high in (("vbp1", switch1_n, switch1_p), ("vbp3", switch3_n, switch3_p)):
+        for x, kind in zip(low.columns, low.kinds):
+            via1(drawing, x, middle(low))
+            via1(drawing, x, middle(high))
+            if kind == "source":
+                bias_vertical(drawing, MET2, x, middle(low), middle(high))
+                via2(drawing, x, trunk_pgate)
+                trunks[trunk_pgate].append(x)
+            else:
+                bias_vertical(drawing, MET2, x, middle(low), line_y)
+                line_x[name] = x
+        centre = gate_centre(low)
+        drop(centre, low.gate_y, trunk_en)
+        drop(centre, high.gate_y, trunk_en_b)
+
+    # park devices pull lines 1 and 3 to vdd in power-down
+    for name, row in (("vbp1", park1), ("vbp3", park3)):
+        for x, kind in zip(row.columns, row.kinds):
+            if kind == "source":
+                to_vdd(x, row.top)
+            else:
+                via1(drawing, x, middle(row))
+                bias_vertical(drawing, MET2, x, middle(row), line_y)
+                bias_horizontal(drawing, MET2, min(x, line_x[name]), max(x, line_x[name]), line_y)
+        drop(gate_centre(row), row.gate_y, trunk_en)
+
+    # filter capacitors of lines 1 and 3, each line taken up over its own capacitor to its pin
+    for name, row, tap_x in (("vbp1", filter1, snap(filter1.gates[0][0] + 0.5)),
+                             ("vbp3", filter3, snap(filter3.gates[-1][1] - 0.5))):
+        for x in row.columns:
+            to_vdd(x, row.top)
+        via1(drawing, tap_x, row.gate_y)
+        bias_vertical(drawing, MET2, tap_x, row.gate_y, top)
+        bias_horizontal(drawing, MET2, min(tap_x, line_x[name]), max(tap_x, line_x[name]), line_y)
+        drawing.pin(MET2, name, tap_x - 0.2, snap(top - 0.6), tap_x + 0.2, top)
+
+    # line 2: switch from iref, park to vss, nfet filter capacitor tied down to the channel tap
+    iref_x, vbn2_x = switch2.columns
+    assert mirror.gates[0][0] < iref_x < mirror.gates[-1][1]
+    via1(drawing, iref_x, middle(switch2))
+    via1(drawing, iref_x, mirror.gate_y)
+    bias_vertical(drawing, MET2, iref_x, mirror.gate_y, middle(switch2))
+    via1(drawing, vbn2_x, middle(switch2))
+    bias_vertical(drawing, MET2, vbn2_x, middle(switch2), line_y)
+    drop(gate_centre(switch2), switch2.gate_y, trunk_en)
+    park2_drain, park2_source = park2.columns
+    via1(drawing, park2_drain, middle(park2))
+    bias_vertical(drawing, MET2, park2_drain, middle(park2), top)
+    bias_horizontal(drawing, MET2, vbn2_x, park2_drain, line_y)
+    drawing.box(MET1, park2_source - 0.115, middle(park2) - 0.115, filter2.columns[0], middle(park2) + 0.115)
+    drop(gate_centre(park2), park2.gate_y, trunk_en_b)
+    for x in filter2.columns:
+        drawing.box(MET1, x - 0.115, channel_tap, x + 0.115, filter2.bottom)
+    strap_x = snap(filter2.gates[0][0] + 0.4)
+    via1(drawing, strap_x, filter2.gate_y)
+    bias_horizontal(drawing, MET2, park2_drain, strap_x, filter2.gate_y)
+    drawing.pin(MET2, "vbn2", park2_drain - 0.2, snap(top - 0.6), park2_drain + 0.2, top)
+
+    # reference and mirror row: sources down to vss, reference drain onto its gate
+    per_unit = unit[2] // 2
+    drains = [x for x, kind in zip(mirror.columns, mirror.kinds) if kind == "drain"]
+    for x, kind in zip(mirror.columns, mirror.kinds):
+        if kind == "source":
+            to_vss(x, mirror.bottom)
+    for index, x in enumerate(drains):
+        if index // per_unit == mirror_units // 2:
+            drawing.box(MET1, x - 0.115, mirror.top, x + 0.115, mirror.gate_y)
+        else:
+            drop(x, middle(mirror), trunk_pgate)
+
+    # pfet diode row: drains onto the gate strap, sources up to vdd
+    sources = [x for x, kind in zip(diodes.columns, diodes.kinds) if kind == "source"]
+    for x, kind in zip(diodes.columns, diodes.kinds):
+        if kind == "source":
+            to_vdd(x, diodes.top)
+        elif kind == "drain":
+            drawing.box(MET1, x - 0.115, diodes.gate_y, x + 0.115, diodes.bottom)
+    drop(sources[len(sources) // 2], diodes.gate_y, trunk_pgate)
+
+    # iref and en pins on the left edge, iref carried on met3 from the mirror gate strap
+    iref_tap = snap(mirror.gates[0][0] + 0.3)
+    via1(drawing, iref_tap, mirror.gate_y)
+    via2(drawing, iref_tap, mirror.gate_y)
+    via2(drawing, 0.5, mirror.gate_y)
+    bias_horizontal(drawing, MET3, 0.5, iref_tap, mirror.gate_y, width=0.33)
+    drawing.pin(MET2, "iref", 0, mirror.gate_y - 0.2, 0.8, mirror.gate_y + 0.2)
+    via2(drawing, 0.5, trunk_en)
+    drawing.pin(MET2, "en", 0, trunk_en - 0.2, 0.8, trunk_en + 0.2)
+
+    # trunks
+    for y, xs in trunks.items():
+        bias_horizontal(drawing, MET3, min(xs), max(xs), y, width=0.4)
     return drawing
 
 
