@@ -333,13 +333,11 @@ def draw_bias(layout):
     rail = 0.8
     lower = 1.7
     mirror_top = snap(lower + unit[0] / unit[2])
-    strap_low = snap(mirror_top + 0.365)
     tap_y = snap(mirror_top + 1.0)
     trunk_en = snap(mirror_top + 1.15)
     trunk_pgate = snap(mirror_top + 1.9)
     trunk_en_b = snap(mirror_top + 2.65)
     upper = snap(mirror_top + 3.3)
-    strap_high = snap(upper - 0.365)
     line_y = snap(upper + 1.0)
     upper_top = snap(upper + max(filter_cap[0] / filter_cap[2], diode[0] / diode[2]))
     vdd_bottom = snap(upper_top + 0.75)
@@ -480,16 +478,17 @@ def draw_bias(layout):
     drop(gate_centre(switch2), switch2.gate_y, trunk_en)
     park2_drain, park2_source = park2.columns
     via1(drawing, park2_drain, middle(park2))
-    bias_vertical(drawing, MET2, park2_drain, middle(park2), top)
+    bias_vertical(drawing, MET2, park2_drain, middle(park2), filter2.gate_y)
     bias_horizontal(drawing, MET2, vbn2_x, park2_drain, line_y)
     drawing.box(MET1, park2_source - 0.115, middle(park2) - 0.115, filter2.columns[0], middle(park2) + 0.115)
     drop(gate_centre(park2), park2.gate_y, trunk_en_b)
     for x in filter2.columns:
         drawing.box(MET1, x - 0.115, channel_tap, x + 0.115, filter2.bottom)
-    strap_x = snap(filter2.gates[0][0] + 0.4)
-    via1(drawing, strap_x, filter2.gate_y)
-    bias_horizontal(drawing, MET2, park2_drain, strap_x, filter2.gate_y)
-    drawing.pin(MET2, "vbn2", park2_drain - 0.2, snap(top - 0.6), park2_drain + 0.2, top)
+    pin_x = gate_centre(filter2)
+    via1(drawing, pin_x, filter2.gate_y)
+    bias_horizontal(drawing, MET2, park2_drain, pin_x, filter2.gate_y)
+    bias_vertical(drawing, MET2, pin_x, filter2.gate_y, top)
+    drawing.pin(MET2, "vbn2", pin_x - 0.2, snap(top - 0.6), pin_x + 0.2, top)
 
     # reference and mirror row: sources down to vss, reference drain onto its gate
     per_unit = unit[2] // 2
