@@ -268,6 +268,83 @@ def mim_unit(drawing, x, y, size=MIM_UNIT):
     drawing.box(MET4, x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
 
 
+class MimArray:
+    """Geometry of a drawn unit array, for the block that routes it."""
+
+    def __init__(self):
+        self.sheet = None     # met3 bottom plate under the whole array
+        self.spine = None     # met4 strap of the top plates across the whole sheet
+        self.active = []      # (x, y) capm corner of each active unit
+        self.dummies = []     # (x, y) capm corner of each dummy unit
+
+
+def mim_array(drawing, x, y, active, columns, pitch=MIM_PITCH, size=MIM_UNIT, margin=1.0):
+    """Active mim units in rows of columns, inside one ring of dummy units; (x, y) is the sheet's lower left.
+
+    The active top plates join a met4 spine that runs along the gap above the middle active row and
+    leaves the sheet at both ends between two dummies. Every bottom plate is one met3 sheet, and each
+    dummy ties its top plate down to that sheet by a via3 tab on its outer side.
+    """
+    if active < 1 or active % columns:
+        raise ValueError("active units must fill whole rows")
+    rows = active // columns
+    ring_columns, ring_rows = columns + 2, rows + 2
+    array = MimArray()
+    left, bottom = x + margin, y + margin
+    width = (ring_columns - 1) * pitch + size + 2 * margin
+    height = (ring_rows - 1) * pitch + size + 2 * margin
+    array.sheet = drawing.box(MET3, x, y, x + width, y + height)
+
+    # units
+    for row in range(ring_rows):
+        for column in range(ring_columns):
+            ux, uy = snap(left + column * pitch), snap(bottom + row * pitch)
+            mim_unit(drawing, ux, uy, size)
+            inner = 0 < column < ring_columns - 1 and 0 < row < ring_rows - 1
+            (array.active if inner else array.dummies).append((ux, uy))
+
+    # top plates of the active units
+    spine_row = 1 + (rows - 1) // 2
+    spine_y = snap(bottom + spine_row * pitch + size + (pitch - size) / 2)
+    array.spine = drawing.box(MET4, x, spine_y - 0.4, x + width, spine_y + 0.4)
+    for column in range(1, ring_columns - 1):
+        centre = left + column * pitch + size / 2
+        low = min(bottom + pitch + size / 2, spine_y)
+        high = max(bottom + rows * pitch + size / 2, spine_y)
+        drawing.box(MET4, centre - 0.5, low, centre + 0.5, high)
+
+    # dummy top plates down to the sheet
+    for ux, uy in array.dummies:
+        column = round((ux - left) / pitch)
+        row = round((uy - bottom) / pitch)
+        if row == 0:
+            mim_tie(drawing, ux + size / 2, uy, "down")
+        elif row == ring_rows - 1:
+            mim_tie(drawing, ux + size / 2, uy + size, "up")
+        elif column == 0:
+            mim_tie(drawing, ux, uy + size / 2, "left")
+        else:
+            mim_tie(drawing, ux + size, uy + size / 2, "right")
+    return array
+
+
+def mim_tie(drawing, x, y, side):
+    """A met4 tab from a unit's top plate over the capm edge at (x, y) to two via3 on the sheet outside it."""
+    reach = 0.7
+    if side in ("down", "up"):
+        sign = -1 if side == "down" else 1
+        drawing.box(MET4, x - 0.5, y - sign * 0.2, x + 0.5, y + sign * reach)
+        for vx in (x - 0.2, x + 0.2):
+            vy = y + sign * 0.4
+            drawing.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+    else:
+        sign = -1 if side == "left" else 1
+        drawing.box(MET4, x - sign * 0.2, y - 0.5, x + sign * reach, y + 0.5)
+        for vy in (y - 0.2, y + 0.2):
+            vx = x + sign * 0.4
+            drawing.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+
+
 # bias
 
 def draw_bias(layout):
@@ -284,8 +361,153 @@ def draw_stage1(layout):
 
 # second stage
 
+def to_bus(drawing, x, y, bus_y):
+    """A column taken up on met2 from y to a bus at bus_y."""
+    via1(drawing, x, y)
+    drawing.box(MET2, x - 0.15, y, x + 0.15, bus_y)
+
+
+def to_rail(drawing, x, y, rail_y):
+    """A column extended on met1 from y to a rail edge at rail_y."""
+    drawing.box(MET1, x - 0.115, rail_y, x + 0.115, y)
+
+
+def tap_column(drawing, x1, y1, y2):
+    """A contacted substrate tap strip of TAP_WIDTH along y with met1 over it."""
+    drawing.box(TAP, x1, y1, x1 + TAP_WIDTH, y2)
+    drawing.box(PSDM, x1 - IMPLANT_ENCLOSURE, y1 - IMPLANT_ENCLOSURE,
+                x1 + TAP_WIDTH + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)
+    contact_column(drawing, x1 + TAP_WIDTH / 2, y1, y2)
+
+
+def cover_contacts(drawing, row):
+    """li1 over the whole height of each column.
+
+    contact_column lets its mcon run past the ends of its li1 on some diffusion heights (4 um is
+    one), so the rows of this block cover them here rather than change the shared primitive.
+    """
+    for x in row.columns:
+        drawing.box(LI, x - 0.085, row.bottom, x + 0.085, row.top)
+
+
+def stack_to_met4(drawing, x, y):
+    """via1, via2 and via3 on one spot, with a met3 pad large enough for its area rule."""
+    via1(drawing, x, y)
+    via2(drawing, x, y)
+    drawing.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    via3(drawing, x, y)
+
+
+def sheet_tie(drawing, x, y1, y2, layer):
+    """One via from a met2 or met4 guard strip spanning y1 to y2 onto the met3 sheet at x."""
+    cut = VIA3 if layer == MET4 else VIA2
+    y = (y1 + y2) / 2
+    drawing.box(cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
 def draw_stage2(layout):
     drawing = Drawing(layout, "vetsample_stage2")
+    height = 25.0
+    rail = 0.8
+    sheet_x = 25.0
+
+    # hold capacitor
+    hold = mim_array(drawing, sheet_x, 0.0, 8, 4)
+    sheet_x1, sheet_x2 = hold.sheet[0], hold.sheet[2]
+    spine_y1, spine_y2 = hold.spine[1], hold.spine[3]
+    hold_y = (spine_y1 + spine_y2) / 2
+    width = snap(sheet_x2 + 1.8)
+
+    # rails and substrate taps
+    drawing.pin(MET1, "vss", 0.0, 0.0, width, rail)
+    drawing.pin(MET1, "vdd", 0.0, height - rail, width, height)
+    tap_row(drawing, 0.3, width - 0.3, 0.2, "p")
+    tap_column(drawing, 0.25, 1.0, 18.0)
+    drawing.box(MET1, 0.34, rail, 0.57, 1.0)
+    drawing.box(PSDM, 0.125, 0.5, 0.785, 1.1)
+    for x in range(int(sheet_x1 + 1.0), int(sheet_x2 - 0.5), 2):
+        via1(drawing, x, 0.4)
+        via2(drawing, x, 0.4)
+
+    # sink
+    sink = mos_row(drawing, 1.2, 2.0, "n", 4.0, 2.0, 8, dummies=1, gate_side="top")
+    cover_contacts(drawing, sink)
+    for index, kind in enumerate(sink.kinds):
+        if kind != "drain":
+            to_rail(drawing, sink.columns[index], sink.bottom, rail)
+    follow_y1, follow_y2 = 6.9, 7.3
+
+    # sink drains, one wire per unit
+    to_bus(drawing, sink.columns[2], sink.top - 0.4, follow_y2)
+    to_bus(drawing, sink.columns[4], sink.top - 0.4, follow_y2)
+    to_bus(drawing, sink.columns[6], sink.top - 0.4, follow_y2)
+    to_bus(drawing, sink.columns[8], sink.top - 0.4, follow_y2)
+
+    # sink bias
+    vbn2_x = 4.0
+    via1(drawing, vbn2_x, sink.gate_y)
+    drawing.box(MET2, vbn2_x - 0.15, 0.0, vbn2_x + 0.15, sink.gate_y)
+    drawing.pin(MET2, "vbn2", vbn2_x - 0.25, 0.0, vbn2_x + 0.25, 0.6)
+
+    # follower
+    follower = mos_row(drawing, 1.5, 8.0, "n", 10.0, 0.5, 4, dummies=1, gate_side="bottom")
+    for index, kind in enumerate(follower.kinds):
+        if kind == "drain":
+            to_rail(drawing, follower.columns[index], follower.top, height - rail)
+        elif kind == "source":
+            to_bus(drawing, follower.columns[index], follower.bottom + 0.4, follow_y2)
+    via1(drawing, 0.9, follower.gate_y)
+    drawing.box(MET1, 0.77, follower.gate_y - 0.145, follower.gates[0][0], follower.gate_y + 0.145)
+    drawing.pin(MET2, "hold1", 0.0, follower.gate_y - 0.25, 1.06, follower.gate_y + 0.25)
+
+    # track switch
+    hold_x = sheet_x1 - 0.8
+    right = hold_x - 0.6
+    switch_x = snap(right - SD / 2 - SD - 0.15)
+    switch_n = mos_row(drawing, switch_x, 11.2, "n", 1.0, 0.15, 1, gate_side="bottom")
+    switch_p = mos_row(drawing, switch_x, 12.75, "p", 0.5, 0.15, 1, gate_side="top")
+    left = switch_n.columns[0]
+    for x in switch_n.columns:
+        drawing.box(MET1, x - 0.115, switch_n.top, x + 0.115, switch_p.bottom)
+    drawing.box(NWELL, switch_x - 0.4, switch_p.bottom - 0.18, switch_p.right + 0.4, height - 0.1)
+    tap_row(drawing, switch_x - 0.2, switch_p.right + 0.2, height - 0.7, "n")
+
+    # follower node to the switch
+    drawing.box(MET2, follower.columns[1] - 0.15, follow_y1, left + 0.15, follow_y2)
+    to_bus(drawing, left, switch_n.top - 0.5, follow_y1)
+
+    # clocks down from the top edge, on the side away from hold2
+    phi2_x = snap(left - 2.3)
+    phi2_b_x = snap(left - 1.5)
+    for name, x in (("phi2", phi2_x), ("phi2_b", phi2_b_x)):
+        drawing.box(MET2, x - 0.15, switch_n.gate_y - 0.2, x + 0.15, height)
+        drawing.pin(MET2, name, x - 0.15, height - 0.5, x + 0.15, height)
+    for row in (switch_n, switch_p):
+        drawing.box(MET1, phi2_x - 0.2, row.gate_y - 0.145, row.gates[0][0], row.gate_y + 0.145)
+
+    # switch gates, one wire each
+    via1(drawing, phi2_x, switch_n.gate_y)
+    via1(drawing, phi2_b_x, switch_p.gate_y)
+
+    # hold2 from the switch to the array
+    drawing.box(MET1, right - 0.115, hold_y - 0.15, hold_x + 0.13, hold_y + 0.15)
+    stack_to_met4(drawing, hold_x, hold_y)
+    drawing.box(MET4, hold_x - 0.3, spine_y1, sheet_x1, spine_y2)
+    for y1, y2 in ((spine_y1 - 0.7, spine_y1 - 0.3), (spine_y2 + 0.3, spine_y2 + 0.7)):
+        drawing.box(MET4, hold_x - 0.6, y1, sheet_x1 + 0.7, y2)
+        sheet_tie(drawing, sheet_x1 + 0.4, y1, y2, MET4)
+
+    # hold2 out at the right edge
+    exit_x = sheet_x2 + 0.8
+    drawing.box(MET4, sheet_x2, spine_y1, exit_x + 0.3, spine_y2)
+    stack_to_met4(drawing, exit_x, hold_y)
+    drawing.box(MET2, exit_x, hold_y - 0.15, width, hold_y + 0.15)
+    drawing.pin(MET2, "hold2", width - 0.6, hold_y - 0.25, width, hold_y + 0.25)
+    for y1, y2 in ((spine_y1 - 0.7, spine_y1 - 0.3), (spine_y2 + 0.3, spine_y2 + 0.7)):
+        drawing.box(MET4, sheet_x2 - 0.7, y1, exit_x + 0.6, y2)
+        sheet_tie(drawing, sheet_x2 - 0.3, y1, y2, MET4)
+        drawing.box(MET2, sheet_x2 - 0.9, y1, width, y2)
+        sheet_tie(drawing, sheet_x2 - 0.7, y1, y2, MET2)
     return drawing
 
 
