@@ -22,5 +22,4 @@ xhold5 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
 xhold6 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
 xhold7 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
 xhold8 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit, kT/C
-
 .ends
