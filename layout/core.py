@@ -98,10 +98,9 @@ def cuts(start, stop, size, pitch, enclosure):
 
 def contact_column(drawing, x, y1, y2):
     """Diffusion or tap contacts along x between y1 and y2, with li1 and met1 strips over them."""
-    positions = cuts(y1, y2, CONTACT, CONTACT_PITCH, 0.06)
-    for y in positions:
+    for y in cuts(y1, y2, CONTACT, CONTACT_PITCH, 0.08):
         drawing.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    drawing.box(LI, x - 0.085, positions[0] - 0.165, x + 0.085, positions[-1] + 0.165)
+    drawing.box(LI, x - 0.085, y1, x + 0.085, y2)
     for y in cuts(y1, y2, CONTACT, MCON_PITCH, 0.08):
         drawing.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     drawing.box(MET1, x - 0.115, y1, x + 0.115, y2)
@@ -242,7 +241,7 @@ def tap_row(drawing, x1, x2, y, kind):
     drawing.box(PSDM if kind == "p" else NSDM, x1 - IMPLANT_ENCLOSURE, y - IMPLANT_ENCLOSURE,
                 x2 + IMPLANT_ENCLOSURE, y + TAP_WIDTH + IMPLANT_ENCLOSURE)
     centre = y + TAP_WIDTH / 2
-    for x in cuts(x1, x2, CONTACT, CONTACT_PITCH, 0.06):
+    for x in cuts(x1, x2, CONTACT, CONTACT_PITCH, 0.08):
         drawing.box(LICON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
     drawing.box(LI, x1 + 0.0, centre - 0.085, x2 - 0.0, centre + 0.085)
     for x in cuts(x1, x2, CONTACT, MCON_PITCH, 0.08):
