@@ -361,13 +361,6 @@ def bias_drop(drawing, x, y_terminal, y_trunk):
     via2(drawing, x, y_trunk)
 
 
-def bias_tap(drawing, x1, x2, y, kind):
-    """tap_row trimmed to a whole number of contact pitches, so that li1 encloses the end contacts by 0.085."""
-    x1 = round(x1 / 0.01) * 0.01
-    length = math.floor((x2 - x1) / CONTACT_PITCH + 1e-9) * CONTACT_PITCH
-    return tap_row(drawing, x1, snap(x1 + length), y, kind)
-
-
 def bias_width(size, units=1, dummies=0):
     count = size[2] * units + 2 * dummies
     return snap(SD * (count + 1) + size[1] * count)
@@ -390,14 +383,9 @@ def draw_bias(layout):
     well_margin = 0.4
     ndiff_to_well = 0.5
 
-    # contact_column leaves some mcon outside its li1 strip (at a 4 um finger, for one), so
-    # every column gets li1 over the whole diffusion height
     def place(x, y, kind, size, units=1, dummies=0, gate_side="top", first="source"):
-        row = mos_row(drawing, x, y, kind, snap(size[0] / size[2]), size[1], size[2] * units,
-                      dummies, gate_side, first)
-        for column in row.columns:
-            drawing.box(LI, column - 0.085, row.bottom, column + 0.085, row.top)
-        return row
+        return mos_row(drawing, x, y, kind, snap(size[0] / size[2]), size[1], size[2] * units,
+                       dummies, gate_side, first)
 
     def middle(row):
         return snap((row.bottom + row.top) / 2)
@@ -464,10 +452,10 @@ def draw_bias(layout):
     # wells and taps
     drawing.box(NWELL, well_left, snap(upper - well_margin), well_left_end, snap(top - 0.05))
     drawing.box(NWELL, well_right, snap(upper - well_margin), well_right_end, snap(top - 0.05))
-    bias_tap(drawing, well_left + well_margin, well_left_end - well_margin, ntap_y, "n")
-    bias_tap(drawing, well_right + well_margin, well_right_end - well_margin, ntap_y, "n")
-    bias_tap(drawing, 0.3, width - 0.3, 0.195, "p")
-    channel_tap = bias_tap(drawing, 0.3, width - 0.3, tap_y, "p")
+    tap_row(drawing, well_left + well_margin, well_left_end - well_margin, ntap_y, "n")
+    tap_row(drawing, well_right + well_margin, well_right_end - well_margin, ntap_y, "n")
+    tap_row(drawing, 0.3, width - 0.3, 0.195, "p")
+    channel_tap = tap_row(drawing, 0.3, width - 0.3, tap_y, "p")
 
     # rails, and the channel tap tied to vss at both ends
     drawing.pin(MET1, "vss", 0, 0, width, rail)
@@ -631,16 +619,6 @@ def tap_column(drawing, x1, y1, y2):
     contact_column(drawing, x1 + TAP_WIDTH / 2, y1, y2)
 
 
-def cover_contacts(drawing, row):
-    """li1 over the whole height of each column.
-
-    contact_column lets its mcon run past the ends of its li1 on some diffusion heights (4 um is
-    one), so the rows of this block cover them here rather than change the shared primitive.
-    """
-    for x in row.columns:
-        drawing.box(LI, x - 0.085, row.bottom, x + 0.085, row.top)
-
-
 def stack_to_met4(drawing, x, y):
     """via1, via2 and via3 on one spot, with a met3 pad large enough for its area rule."""
     via1(drawing, x, y)
@@ -682,7 +660,6 @@ def draw_stage2(layout):
 
     # sink
     sink = mos_row(drawing, 1.2, 2.0, "n", 4.0, 2.0, 8, dummies=1, gate_side="top")
-    cover_contacts(drawing, sink)
     for index, kind in enumerate(sink.kinds):
         if kind != "drain":
             to_rail(drawing, sink.columns[index], sink.bottom, rail)
