@@ -87,25 +87,4 @@ xphi2_p phi2 pass2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.
 xphi2_b_n phi2_b inverse2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, tg2 pfet and wire
 xphi2_b_p phi2_b inverse2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width, tg2 pfet and wire
 
-* wire loads
-cw1 en_b vss 2f
-cw2 en_mid vss 1f
-cw3 en_b_late vss 2f
-cw4 clk_b_gated vss 2f
-cw5 clk_gated vss 1f
-cw6 nand1 vss 2f
-cw7 nand2 vss 2f
-cw8 delay1 vss 1f
-cw9 delay2 vss 1f
-cw10 fb1 vss 2f
-cw11 fb2 vss 2f
-cw12 pass1 vss 1f
-cw13 pass2 vss 1f
-cw14 inverse1 vss 1f
-cw15 inverse2 vss 1f
-cw16 phi1 vss 1f
-cw17 phi1_b vss 1f
-cw18 phi2 vss 1f
-cw19 phi2_b vss 1f
-
 .ends
