@@ -347,7 +347,18 @@ def clock_phase(k, clock, feedback):
     ]
 
 
-CLOCK_SLOTS = CLOCK_ENABLE + clock_phase(1, "clk_b_gated", "fb2") + clock_phase(2, "clk_gated", "fb1")
+# latch and output slots of the two phases interleave, so that each net runs as far as its twin.
+# the delay of phase 2 is drawn in mirrored order, so that fb1 and fb2 leave from the middle.
+def mirrored(slot):
+    return tuple(device and device[:3] + (device[5], device[4], device[3]) for device in slot)
+
+
+CLOCK_PHASE1 = clock_phase(1, "clk_b_gated", "fb2")
+CLOCK_PHASE2 = clock_phase(2, "clk_gated", "fb1")
+CLOCK_SLOTS = (CLOCK_ENABLE
+               + [CLOCK_PHASE1[0], CLOCK_PHASE2[0], CLOCK_PHASE2[1], CLOCK_PHASE1[1]]
+               + CLOCK_PHASE1[2:7] + [mirrored(slot) for slot in CLOCK_PHASE2[6:1:-1]]
+               + [slot for pair in zip(CLOCK_PHASE1[7:], CLOCK_PHASE2[7:]) for slot in pair])
 
 # channel track of each net, counted up from the nfet side. Where an nfet riser of one net
 # passes within 0.45 um of a pfet riser of another, the nfet net sits on the lower track, so
@@ -358,13 +369,14 @@ CLOCK_TRACKS = {
     "nand1_stack": 0,
     "tail1": 0,
     "chain1": 0,
+    "chain2": 0,
+    "tail2": 0,
     "pass1": 0,
     "phi1": 0,
     "clk": 1,
     "clk_gated": 1,
     "nand2_stack": 1,
-    "tail2": 1,
-    "chain2": 1,
+    "fb2": 1,
     "pass2": 1,
     "phi2": 1,
     "en_mid": 2,
@@ -374,15 +386,14 @@ CLOCK_TRACKS = {
     "inverse1": 2,
     "phi1_b": 2,
     "clk_b_gated": 3,
-    "fb2": 3,
+    "nand2": 3,
     "inverse2": 3,
     "phi2_b": 3,
     "input_stack": 4,
     "gated_stack2": 4,
-    "delay1": 4,
     "fb1": 4,
-    "delay2": 4,
-    "nand2": 5,
+    "delay1": 5,
+    "delay2": 5,
 }
 
 CLOCK_VSS_TOP = 0.7
