@@ -810,9 +810,9 @@ CLOCK_SLOTS = (CLOCK_ENABLE
                + CLOCK_PHASE1[2:7] + [mirrored(slot) for slot in CLOCK_PHASE2[6:1:-1]]
                + [slot for pair in zip(CLOCK_PHASE1[7:], CLOCK_PHASE2[7:]) for slot in pair])
 
-# channel track of each net, counted up from the nfet side. Where an nfet riser of one net
-# passes within 0.45 um of a pfet riser of another, the nfet net sits on the lower track, so
-# that the two risers never overlap in height.
+# channel track of each net, counted up from the nfet side, as printed by layout/clock_tracks.py.
+# where an nfet riser of one net passes within 0.45 um of a pfet riser of another, the nfet net
+# sits on the lower track, so that the two risers never overlap in height.
 CLOCK_TRACKS = {
     "en": 0,
     "en_b": 0,
