@@ -13,5 +13,4 @@ xsource3 vout vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64
 xfollower vss hold2 vout vout sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1 $ 36 um2 for offset
 
 * wire loads
-cwire_vout vout vss 5f
 .ends

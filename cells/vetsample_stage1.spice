@@ -14,7 +14,7 @@ xsource8 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.
 
 * follower
 * it sits in its own n-well tied to its output, so it has no body effect.
-xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 24 um2 for offset, l sets the level window
+xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 21.6 um2 for offset, l sets the level window
 
 * track switch
 xswitchn follow phi1 hold1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps at the low end
@@ -28,4 +28,5 @@ xhold2 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
 
 * wire loads
 cwire_follow follow vss 4f
+cwell_follow follow vss 12f
 .ends

@@ -374,10 +374,10 @@ def draw_bias(layout):
     mirror_units = 4
     diode = (16, 1, 2)
     diode_units = 2
-    switch = (0.42, 2, 1)
+    switch = {1: (4.2, 1, 1), 2: (4.2, 1, 1), 3: (1.26, 1, 1)}
     park = (0.42, 0.15, 1)
     inverter = (0.42, 0.15, 1)
-    filter_cap = (10, 10, 1)
+    filter_cap = {1: (10, 10, 1), 2: (10, 10, 1), 3: (10, 10, 1)}
 
     space = 0.7
     well_margin = 0.4
@@ -402,8 +402,8 @@ def draw_bias(layout):
     trunk_pgate = snap(mirror_top + 1.9)
     trunk_en_b = snap(mirror_top + 2.65)
     upper = snap(mirror_top + 3.3)
-    line_y = snap(upper + 1.0)
-    upper_top = snap(upper + max(filter_cap[0] / filter_cap[2], diode[0] / diode[2]))
+    line_y = snap(upper + max(1.0, max(size[0] / size[2] for size in switch.values()) / 2 + 0.55))
+    upper_top = snap(upper + max([size[0] / size[2] for size in filter_cap.values()] + [diode[0] / diode[2]]))
     vdd_bottom = snap(upper_top + 0.75)
     ntap_y = snap(upper_top + 0.9)
     top = snap(upper_top + 1.55)
@@ -413,40 +413,40 @@ def draw_bias(layout):
     x = snap(well_left + well_margin)
     inverter_p = place(x, upper, "p", inverter, gate_side="bottom")
     x = snap(inverter_p.right + space)
-    switch1_p = place(x, upper, "p", switch, gate_side="bottom")
+    switch1_p = place(x, upper, "p", switch[1], gate_side="bottom")
     x = snap(switch1_p.right + space)
     park1 = place(x, upper, "p", park, gate_side="bottom", first="drain")
     x = snap(park1.right + space)
-    filter1 = place(x, upper, "p", filter_cap, gate_side="bottom")
+    filter1 = place(x, upper, "p", filter_cap[1], gate_side="bottom")
     well_left_end = snap(filter1.right + well_margin)
 
     # lower band: inverter, line switches, reference and mirror row
     inverter_n = place(inverter_p.left, snap(mirror_top - inverter[0] / inverter[2]), "n", inverter)
-    switch1_n = place(switch1_p.left, snap(mirror_top - switch[0] / switch[2]), "n", switch)
+    switch1_n = place(switch1_p.left, snap(mirror_top - switch[1][0] / switch[1][2]), "n", switch[1])
     mirror_x = snap(switch1_n.right + space)
     mirror = place(mirror_x, lower, "n", unit, units=mirror_units + 1, dummies=1)
 
     # substrate gap between the wells: line 2
     x = snap(well_left_end + ndiff_to_well)
-    switch2 = place(x, upper, "n", switch, gate_side="bottom", first="drain")
+    switch2 = place(x, upper, "n", switch[2], gate_side="bottom", first="drain")
     x = snap(switch2.right + space)
     park2 = place(x, upper, "n", park, gate_side="bottom", first="drain")
     x = snap(park2.right + space)
-    filter2 = place(x, upper, "n", filter_cap)
+    filter2 = place(x, upper, "n", filter_cap[2])
 
     # upper band, right well: line 3 and the diode row, with switch 3 clear of the mirror row
-    line3_span = bias_width(filter_cap) + bias_width(park) + 2 * space
+    line3_span = bias_width(filter_cap[3]) + bias_width(park) + 2 * space
     well_right = max(snap(filter2.right + ndiff_to_well), snap(mirror.right + space - line3_span - well_margin))
     x = snap(well_right + well_margin)
-    filter3 = place(x, upper, "p", filter_cap, gate_side="bottom")
+    filter3 = place(x, upper, "p", filter_cap[3], gate_side="bottom")
     x = snap(filter3.right + space)
     park3 = place(x, upper, "p", park, gate_side="bottom")
     x = snap(park3.right + space)
-    switch3_p = place(x, upper, "p", switch, gate_side="bottom", first="drain")
+    switch3_p = place(x, upper, "p", switch[3], gate_side="bottom", first="drain")
     x = snap(switch3_p.right + space)
     diodes = place(x, upper, "p", diode, units=diode_units, dummies=1, gate_side="bottom")
     well_right_end = snap(diodes.right + well_margin)
-    switch3_n = place(switch3_p.left, snap(mirror_top - switch[0] / switch[2]), "n", switch, first="drain")
+    switch3_n = place(switch3_p.left, snap(mirror_top - switch[3][0] / switch[3][2]), "n", switch[3], first="drain")
     width = snap(well_right_end + 0.6)
 
     # wells and taps
@@ -504,7 +504,7 @@ def draw_bias(layout):
                 via2(drawing, x, trunk_pgate)
                 trunks[trunk_pgate].append(x)
             else:
-                bias_vertical(drawing, MET2, x, middle(low), line_y)
+                bias_vertical(drawing, MET2, x, middle(low), max(line_y, middle(high)))
                 line_x[name] = x
         centre = gate_centre(low)
         drop(centre, low.gate_y, trunk_en)
@@ -533,9 +533,8 @@ def draw_bias(layout):
 
     # line 2: switch from iref, park to vss, nfet filter capacitor tied down to the channel tap
     iref_x, vbn2_x = switch2.columns
-    assert mirror.gates[0][0] < iref_x < mirror.gates[-1][1]
     via1(drawing, iref_x, middle(switch2))
-    via1(drawing, iref_x, mirror.gate_y)
+    via2(drawing, iref_x, mirror.gate_y)
     bias_vertical(drawing, MET2, iref_x, mirror.gate_y, middle(switch2))
     via1(drawing, vbn2_x, middle(switch2))
     bias_vertical(drawing, MET2, vbn2_x, middle(switch2), line_y)
@@ -580,7 +579,7 @@ def draw_bias(layout):
     via1(drawing, iref_tap, mirror.gate_y)
     via2(drawing, iref_tap, mirror.gate_y)
     via2(drawing, 0.5, mirror.gate_y)
-    bias_horizontal(drawing, MET3, 0.5, iref_tap, mirror.gate_y, width=0.33)
+    bias_horizontal(drawing, MET3, 0.5, max(iref_tap, iref_x), mirror.gate_y, width=0.33)
     drawing.pin(MET2, "iref", 0, mirror.gate_y - 0.2, 0.8, mirror.gate_y + 0.2)
     via2(drawing, 0.5, trunk_en)
     drawing.pin(MET2, "en", 0, trunk_en - 0.2, 0.8, trunk_en + 0.2)
@@ -741,8 +740,82 @@ def draw_stage2(layout):
 
 # output follower
 
+def well_tap_column(drawing, x1, y1, y2):
+    """A contacted n-tap strip of TAP_WIDTH along y with met1 over it, inside a well drawn by the caller."""
+    drawing.box(TAP, x1, y1, x1 + TAP_WIDTH, y2)
+    drawing.box(NSDM, x1 - IMPLANT_ENCLOSURE, y1 - IMPLANT_ENCLOSURE,
+                x1 + TAP_WIDTH + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)
+    contact_column(drawing, x1 + TAP_WIDTH / 2, y1, y2)
+
+
 def draw_output(layout):
     drawing = Drawing(layout, "vetsample_output")
+    height = 25.0
+    rail = 0.8
+    middle = 13.0
+
+    # follower in its own well on vout, gates strapped below
+    follower = mos_row(drawing, 3.4, 3.0, "p", 20.0, 0.15, 12, dummies=1, gate_side="bottom")
+    tap_x = snap(follower.right + 0.3)
+    well_tap_column(drawing, tap_x, follower.bottom, follower.top)
+    follower_well = (snap(follower.left - 0.4), snap(follower.bottom - 0.4),
+                     snap(tap_x + TAP_WIDTH + 0.4), snap(follower.top + 0.9))
+    drawing.box(NWELL, *follower_well)
+
+    # source units in the vdd well, gates strapped below
+    source_x = snap(follower_well[2] + WELL_SPACE + 0.5)
+    source = mos_row(drawing, source_x, middle - 4.0, "p", 8.0, 1.0, 6, dummies=1, gate_side="bottom")
+    source_tap_x = snap(source.right + 0.3)
+    well_tap_column(drawing, source_tap_x, source.bottom, source.top)
+    drawing.box(MET1, source_tap_x + 0.09, source.top, source_tap_x + 0.32, height - rail)
+    width = snap(source_tap_x + TAP_WIDTH + 1.0)
+    drawing.box(NWELL, snap(source.left - 0.5), snap(source.bottom - 0.4), snap(width - 0.4), height - 0.05)
+    tap_row(drawing, snap(source.left - 0.2), snap(width - 0.8), height - 0.7, "n")
+
+    # rails and substrate taps
+    drawing.pin(MET1, "vss", 0.0, 0.0, width, rail)
+    drawing.pin(MET1, "vdd", 0.0, height - rail, width, height)
+    tap_row(drawing, 0.3, width - 0.3, 0.2, "p")
+
+    # follower drains down to vss on met2, under the vout bus
+    for x, kind in zip(follower.columns, follower.kinds):
+        if kind == "drain":
+            via1(drawing, x, follower.bottom + 0.6)
+            drawing.box(MET2, x - 0.15, 0.4, x + 0.15, follower.bottom + 0.6)
+            via1(drawing, x, 0.4)
+
+    # vout bus across both rows
+    bus_left = follower.columns[0]
+    drawing.box(MET2, bus_left - 0.15, middle - 0.15, width, middle + 0.15)
+    for row, kind_wanted in ((follower, "source"), (source, "drain")):
+        for x, kind in zip(row.columns, row.kinds):
+            if kind == kind_wanted:
+                via1(drawing, x, middle)
+    via1(drawing, tap_x + TAP_WIDTH / 2, middle)
+    drawing.pin(MET2, "vout", width - 0.6, middle - 0.25, width, middle + 0.25)
+
+    # source units: sources up to vdd, gates down to the vbp3 pin
+    for x, kind in zip(source.columns, source.kinds):
+        if kind in ("source", "outer"):
+            drawing.box(MET1, x - 0.115, source.top, x + 0.115, height - rail)
+    vbp3_x = snap((source.gates[0][0] + source.gates[-1][1]) / 2)
+    via1(drawing, vbp3_x, source.gate_y)
+    drawing.box(MET2, vbp3_x - 0.15, 0.0, vbp3_x + 0.15, source.gate_y)
+    drawing.pin(MET2, "vbp3", vbp3_x - 0.25, 0.0, vbp3_x + 0.25, 0.6)
+
+    # hold2 in from the left edge to the follower gate strap, between vss guards
+    hold_y = follower.gate_y
+    entry_x = snap(follower.left - 0.6)
+    drawing.box(MET1, entry_x - 0.13, hold_y - 0.145, follower.gates[0][0] + 0.1, hold_y + 0.145)
+    via1(drawing, entry_x, hold_y)
+    drawing.box(MET2, 0.0, hold_y - 0.15, entry_x, hold_y + 0.15)
+    drawing.pin(MET2, "hold2", 0.0, hold_y - 0.25, 0.6, hold_y + 0.25)
+    guard_end = snap(entry_x + 0.7)
+    for y1, y2 in ((hold_y - 1.1, hold_y - 0.7), (hold_y + 0.7, hold_y + 1.1)):
+        drawing.box(MET2, 0.0, y1, guard_end, y2)
+    drawing.box(MET2, guard_end - 0.4, hold_y - 1.1, guard_end, hold_y + 1.1)
+    drawing.box(MET2, 0.6, 0.4, 1.0, hold_y - 0.7)
+    via1(drawing, 0.8, 0.4)
     return drawing
 
 
