@@ -27,6 +27,4 @@ xhold1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
 xhold2 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF unit
 
 * wire loads
-cwire_follow follow vss 4f
-cwell_follow follow vss 12f
 .ends
