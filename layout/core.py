@@ -1137,8 +1137,135 @@ def draw_clocks(layout):
 
 # top cell
 
+def port(block, name, x, y):
+    """Centre of a block's port pin once the block is placed at (x, y)."""
+    _, x1, y1, x2, y2 = block.ports[name]
+    return snap(x + (x1 + x2) / 2), snap(y + (y1 + y2) / 2)
+
+
+def wire(drawing, layer, x1, y1, x2, y2, width):
+    """A straight horizontal or vertical wire of the given width between two centre points."""
+    half = width / 2
+    drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def draw_top(layout, blocks):
     drawing = Drawing(layout, "vetsample")
+    bias, stage1, stage2, output, clocks = (blocks[name] for name in (
+        "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks"))
+    gap = 2.0
+    edge = 3.0
+
+    # signal row left to right, the output raised so that hold2 runs straight across
+    stage1_x = edge
+    stage2_x = snap(stage1_x + stage1.bbox()[2] + gap)
+    output_x = snap(stage2_x + stage2.bbox()[2] + gap)
+    output_y = snap(port(stage2, "hold2", 0, 0)[1] - port(output, "hold2", 0, 0)[1])
+    bias_y = snap(-bias.bbox()[3] - 4.0)
+    clocks_y = 29.0
+    drawing.place(stage1, stage1_x, 0.0)
+    drawing.place(stage2, stage2_x, 0.0)
+    drawing.place(output, output_x, output_y)
+    drawing.place(bias, edge, bias_y)
+    drawing.place(clocks, edge, clocks_y)
+    right = snap(output_x + output.bbox()[2] + 1.0)
+
+    # rails across the gaps of the signal row
+    for name in ("vss", "vdd"):
+        _, _, y1, _, y2 = stage1.ports[name]
+        drawing.box(MET1, stage2_x - gap, y1, stage2_x, y2)
+        drawing.box(MET1, output_x - gap, y1, output_x - gap + 1.4, y2)
+        _, _, z1, _, z2 = output.ports[name]
+        drawing.box(MET1, output_x - gap + 0.6, min(y1, output_y + z1), output_x - gap + 1.4,
+                    max(y2, output_y + z2))
+        drawing.box(MET1, output_x - gap + 0.6, output_y + z1, output_x, output_y + z2)
+
+    # hold1 and hold2 across the gaps, hold2 between the vss guards of its two blocks
+    hold1_y = port(stage1, "hold1", stage1_x, 0)[1]
+    wire(drawing, MET2, stage2_x - gap, hold1_y, stage2_x, hold1_y, 0.3)
+    drawing.label(MET2, "hold1", stage2_x - gap / 2, hold1_y)
+    hold2_y = port(stage2, "hold2", stage2_x, 0)[1]
+    wire(drawing, MET2, output_x - gap, hold2_y, output_x, hold2_y, 0.3)
+    for y1, y2 in ((hold2_y - 1.1, hold2_y - 0.7), (hold2_y + 0.7, hold2_y + 1.1)):
+        drawing.box(MET2, output_x - gap, y1, output_x, y2)
+    drawing.label(MET2, "hold2", output_x - gap / 2, hold2_y)
+
+    # bias lines up from the bias block, each on its own met3 track
+    for track, (name, block, block_x, block_y) in enumerate((
+            ("vbp1", stage1, stage1_x, 0.0), ("vbn2", stage2, stage2_x, 0.0), ("vbp3", output, output_x, output_y))):
+        x1, y1 = port(bias, name, edge, bias_y)
+        x2, y2 = port(block, name, block_x, block_y)
+        track_y = snap(-1.0 - track)
+        wire(drawing, MET2, x1, y1, x1, track_y, 0.3)
+        via2(drawing, x1, track_y)
+        wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
+        via2(drawing, x2, track_y)
+        wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
+        drawing.label(MET3, name, (x1 + x2) / 2, track_y)
+
+    # clock channel above the signal row, over a vss shield
+    shield_y = 25.45
+    wire(drawing, MET3, 0.65, shield_y, 97.0, shield_y, 0.3)
+    for index, (name, block, block_x) in enumerate((
+            ("phi1", stage1, stage1_x), ("phi2", stage2, stage2_x),
+            ("phi1_b", stage1, stage1_x), ("phi2_b", stage2, stage2_x))):
+        x1, y1 = port(clocks, name, edge, clocks_y)
+        x2, y2 = port(block, name, block_x, 0.0)
+        turn_x = snap(x1 + 0.7 * (index + 1))
+        track_y = {"phi1": 26.1, "phi1_b": 26.8, "phi2": 27.5, "phi2_b": 28.2}[name]
+        wire(drawing, MET2, x1, y1, turn_x, y1, 0.3)
+        wire(drawing, MET2, turn_x, y1, turn_x, track_y, 0.3)
+        via2(drawing, turn_x, track_y)
+        wire(drawing, MET3, turn_x, track_y, x2, track_y, 0.3)
+        via2(drawing, x2, track_y)
+        wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
+        drawing.label(MET3, name, (turn_x + x2) / 2, track_y)
+
+    # vss up the left side on met1, tied to every block and to the shield
+    vss_x = 0.65
+    bottom = bias_y
+    top = clocks_y + clocks.ports["vss"][4]
+    wire(drawing, MET1, vss_x, bottom, vss_x, top, 0.7)
+    for block, block_y in ((bias, bias_y), (stage1, 0.0), (clocks, clocks_y)):
+        _, _, y1, _, y2 = block.ports["vss"]
+        drawing.box(MET1, vss_x, block_y + y1, edge, block_y + y2)
+    via1(drawing, vss_x, shield_y)
+    via2(drawing, vss_x, shield_y)
+    drawing.pin(MET1, "vss", 0.3, 1.0, 1.0, 2.0)
+
+    # vdd up the left side on met4
+    vdd_x = 1.7
+    _, _, y1, _, y2 = bias.ports["vdd"]
+    low = bias_y + (y1 + y2) / 2
+    _, _, y1, _, y2 = clocks.ports["vdd"]
+    high = clocks_y + (y1 + y2) / 2
+    wire(drawing, MET4, vdd_x, low, vdd_x, high, 0.8)
+    for block, block_y in ((bias, bias_y), (stage1, 0.0), (clocks, clocks_y)):
+        _, _, y1, _, y2 = block.ports["vdd"]
+        stack_to_met4(drawing, vdd_x, block_y + (y1 + y2) / 2)
+        drawing.box(MET1, vdd_x - 0.3, block_y + y1, edge, block_y + y2)
+    drawing.pin(MET4, "vdd", vdd_x - 0.4, 10.0, vdd_x + 0.4, 11.0)
+
+    # en to the bias block and the clock generator, up the left side on met4
+    en_x = 2.6
+    _, en_low = port(bias, "en", edge, bias_y)
+    _, en_high = port(clocks, "en", edge, clocks_y)
+    wire(drawing, MET4, en_x, en_low, en_x, en_high, 0.3)
+    for y in (en_low, en_high):
+        stack_to_met4(drawing, en_x, y)
+        wire(drawing, MET2, en_x, y, edge, y, 0.3)
+    wire(drawing, MET2, 0.0, en_high, en_x, en_high, 0.3)
+    drawing.pin(MET2, "en", 0.0, en_high - 0.15, 0.6, en_high + 0.15)
+
+    # signal ports on the left and right edges
+    for name, block, block_x, block_y in (("clk", clocks, edge, clocks_y), ("iref", bias, edge, bias_y),
+                                          ("vin", stage1, stage1_x, 0.0)):
+        x, y = port(block, name, block_x, block_y)
+        wire(drawing, MET2, 0.0, y, x, y, 0.3)
+        drawing.pin(MET2, name, 0.0, y - 0.15, 0.6, y + 0.15)
+    x, y = port(output, "vout", output_x, output_y)
+    wire(drawing, MET2, x, y, right, y, 0.3)
+    drawing.pin(MET2, "vout", right - 0.6, y - 0.15, right, y + 0.15)
     return drawing
 
 
