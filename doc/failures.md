@@ -75,3 +75,48 @@ The plan asked for a pfet diode of at least 60 um2 at 8 uA and lines of at most 
 output source carries the same current at the same density as the diode, so a 60 um2 diode
 would put the same gate area on the output line. The diode is two 16 um2 units, and the offset
 sigma above is measured with it.
+
+## Bias lines remember the last sample (ss_hot and fs_hot)
+
+With the fourth corner ss_hot, the sine figure read 3.61 mV and settling 3.11 mV there. A
+full-scale step kicks vbp1 and vbn2 through the drain-to-gate capacitance of the current sources
+by 3 to 4 mV. Each line then recovered through its long-channel filter switch (W 0.42, L 2) with a
+time constant of 65 ns at tt and up to 150 ns hot, so the held output crept for four samples
+(976.3, 978.3, 979.0, 979.3 mV after a step at ss_hot). Along a sine the same movement reads as
+delay. Freezing the three lines in a test copy (1 uF on each) took the delay at ss_hot from 1.50
+to 1.10 ns. The attempts, each at ss_hot on the schematic unless named:
+
+| Attempt | Change | Sine | Settling | Other |
+|---|---|---|---|---|
+| A | line capacitors on vbp1 and vbn2 three times larger, switches three times wider | 3.00 mV | 1.74 mV | |
+| B | A, stage-1 source units W 8 L 0.5 | 2.21 mV | 1.03 mV | not kept: the L 0.5 unit no longer mirrors the L 1 diode, SF1 ran at 63 uA, ss_cold margin 16.6 mV |
+| E | line capacitors five times larger, switches five times wider | 2.90 mV | 1.43 mV | |
+| J | E with the vbp1 and vbn2 switches at L 0.5, vbp3 capacitor three times larger | 2.54 mV | 0.55 mV | not kept: power-up 27 mV at tt and 418 mV at ss_cold |
+| K1 | original capacitors, switches W 4.2 L 1 on vbp1 and vbn2, W 1.26 L 1 on vbp3 | 1.86 mV | 0.99 mV | kept; noise 472 uV at 105 C, power-up under 0.01 mV |
+| K2 | K1 with the capacitors twice as large | 2.10 mV | 0.49 mV | noise 457 uV |
+
+Attempt J failed the power-up row because the parked lines must slew about a volt into several
+picofarads on the 8 uA diode branch and the 2 uA reference. With the bias currents fixed, the
+product of kick and recovery time is set by the drain-to-gate capacitance, so large line
+capacitors cannot fix the kick without breaking power-up. K1 lets each line recover inside a
+sample instead (a few ns on vbp1 and vbp3, about 25 ns on vbn2), which keeps the original filter
+capacitors and the noise row. The figures of A, B, E, J, K1 and K2 come from `signoff sim` runs
+of single benches in working copies of the cells; SF1 was at L 0.2 in A, B and E and at L 0.18
+from J on.
+
+## Top of the level window at sf_cold
+
+At sf_cold the slow pfet lifts both pfet followers and the fast nfet of stage 2 does not take it
+back, so the stage-1 source kept 40.5 mV of saturation margin and vout reached 1.559 V for a
+0.6 V input (headroom bench, schematic). Lowering Vsg1 mends both at the cause. SF1 at W 180
+gave 58.8 mV and 1.545 V, pfet units of W 24 gave 50.7 mV and 1.559 V, and SF1 at L 0.18 gave
+95.8 mV and 1.516 V. L 0.18 was kept. It moves the bottom of the window down by about 50 mV, and
+the stage-2 sink then keeps 104 mV at ff_hot and 61 mV at fs_hot, the least of any corner. A
+bias that tracks the pfet threshold was not needed.
+
+## Stage-1 source units shorter than the diode
+
+A stage-1 source unit of W 8 L 0.5 (attempt B above) has the W/L of the W 16 L 1 pfet diode but
+not its current, since short-channel effects differ between the two lengths. Every pfet current
+source must use the diode's unit, so a change of unit length is a change of all three rows and
+of the diode, whose area sets part of the offset.
