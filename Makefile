@@ -1,9 +1,13 @@
 CONFIG := signoff/vetsample.toml
 BENCHES := levels power ramp sine settle noise offset powerup headroom powerdown clocks
+CROSSING_CORNERS := sf_cold fs_hot ff_low_hot tt_low_cold ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := levels clocks sine ramp settle headroom
+RELEASES := 1.5u,1.5125u,1.525u,1.5375u,1.55u,1.5625u,1.575u,1.5875u
+JOBS ?= 4
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
-.PHONY: all deps gds typical test unit signoff clean
+.PHONY: all deps gds picture typical test unit signoff crossings releases clean
 
 all: typical
 
@@ -14,6 +18,10 @@ deps:
 gds:
 	@mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds
+
+# the picture of the top cell in the documentation
+picture: gds
+	$(PYTHON) layout/picture.py build/gds/vetsample.gds doc/layout.png 1000
 
 # every bench once at the typical corner, with its figures and rows
 typical: deps gds
@@ -37,6 +45,26 @@ signoff: deps gds
 	exit $$status
 
 test: unit signoff
+
+# each block's shortest bench and the whole circuit at every crossing of the ranges, once
+crossings: deps gds
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/crossings/all.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+		> build/crossings/$$0.$$1.log 2>&1; grep -h "^$$0 $$1" build/crossings/$$0.$$1.log || echo "$$0 $$1: no figures"' | \
+	sort > build/crossings/results.txt
+	@cat build/crossings/results.txt
+	@! grep -q "no figures" build/crossings/results.txt
+
+# the whole circuit released from power-down at eight phases of clk
+releases: deps gds
+	@mkdir -p build/releases
+	@for corner in tt ss_cold; do echo $$corner; done | \
+	xargs -P 2 -n 1 sh -c 'signoff sim $(CONFIG) powerup --corner $$0 --at release=$(RELEASES) --out build/releases/$$0 \
+		> build/releases/$$0.log 2>&1; grep -h "^powerup" build/releases/$$0.log || echo "powerup $$0: no figures"' | \
+	sort > build/releases/results.txt
+	@cat build/releases/results.txt
+	@! grep -q "no figures" build/releases/results.txt
 
 clean:
 	rm -rf build

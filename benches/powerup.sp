@@ -7,17 +7,17 @@ vetsample power-up bench
 ven en_drive 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 vsource source 0 pwl(0 0.2 1u 0.2 1.001u 0.6)
 
-.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout) v(en)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 2.75u
-wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout) v(en)
 
 * reference run, enabled from the start
 alterparam release = 1p
 reset
 tran 0.1n 2.75u
-wrdata reference.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout)
+wrdata reference.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(source) v(vout) v(en)
 .endc
 .end

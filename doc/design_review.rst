@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They read the
 specification, the plan and the locked limits, and worked concrete cases by hand. The table
 keeps each fault they showed, what was changed, and the run or test that now covers it. A
-second reading of the plan added the last two rows.
+second reading of the plan added the two rows after the first eleven. A second round, after
+the first circuit met every row at three corners on the schematic, read the circuit as built
+against the corners, the layout and the extraction, and added the rows from the missing slow
+and hot corner on.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +93,77 @@ second reading of the plan added the last two rows.
      - The core layout must be a top cell that places and routes every block, with DRC, LVS and
        the linearity and settling rows on its extraction. It is not drawn yet.
      - pending (layout of the core)
+   * - The slow and hot corner is missing: at ss, 1.71 V and 105 C the first circuit read
+       3.61 mV on the sine figure and 3.11 mV on settling.
+     - serious
+     - ss_hot is the fourth locked corner. The bias line and first-stage fixes below brought
+       both figures under their limits there.
+     - every row at ss_hot in the whole sign-off run
+   * - The bias lines remember the signal. A full-scale step kicked vbp1 and vbn2 by 3 to 4 mV,
+       and each line recovered through its long-channel filter switch with a time constant of
+       65 ns at tt and up to 150 ns hot, so the held output crept for four samples.
+     - serious
+     - Larger line capacitors cut the kick but broke the power-up row. The lines now pass wide
+       switches (W 4.2 L 1 on vbp1 and vbn2, W 1.26 L 1 on vbp3) into the original gate
+       capacitors and recover in a few ns (pfet lines) or about 25 ns (vbn2). The settle bench
+       prints each line's spread over its reads.
+     - rows settling and function at every corner; row line_excursion of the project at every
+       corner; doc/failures.md
+   * - The stage-1 output node sets the delay from the source to the held sample.
+     - serious
+     - An AC probe of the tracking chain split the delay at ss_hot into 0.22 ns for the source,
+       0.70 ns for the follower node and 0.28 ns for the switch and C1, and a run with the lines
+       frozen showed 0.4 ns more from the line kick. More follower current (40 uA) gained only
+       0.13 mV at 14 uW more power and was not kept. Smaller source units would need a smaller
+       pfet diode, whose area sets part of the offset, so the units were kept and the line
+       recovery was mended instead.
+     - rows function at every corner and offset_sigma (30 fixed-seed samples)
+   * - At sf_cold the top of the level window closed: 40.5 mV of stage-1 source margin and vout
+       at 1.559 V for a 0.6 V input.
+     - serious
+     - SF1 at L 0.18 lowers Vsg1 by about 50 mV. The stage-2 sink keeps the least margin at
+       fs_hot, and a pfet-threshold tracking bias was not needed.
+     - rows saturation_margin and output_high of the crossing configuration at sf_cold and
+       fs_hot
+   * - The circuit faults stop being caught once stage 2 is drawn, because their patches change
+       only the schematic while the benches simulate the extraction.
+     - serious
+     - Each circuit fault patches the same slip into the layout script as well, and its build
+       remakes the GDS. The patched layouts match their patched schematics in LVS.
+     - faults stage2_sink_quarter and stage2_gates_swapped; stage1_nfet_only waits for the model
+   * - Listing the drawn top cell would hide the blocks from the stand-in sine bench.
+     - withdrawn
+     - A whole sign-off run of the first circuit with the top cell listed beside its blocks
+       gave the same figures and no complaint, since the stand-in is judged only where logic
+       is.
+     - the sign-off run with the top cell listed
+   * - A shared device row would cut across block cells and leave a block without its own
+       sources in its LVS.
+     - serious
+     - Each block draws its own source or sink units in one row with a dummy at each end. Only
+       the reference and mirror units share a row, inside the bias block.
+     - LVS of every block in the drawn-core configuration
+   * - Extraction adds the n-well capacitance of SF1 and SF3 and the coupling into hold2, which
+       the schematic never had.
+     - serious
+     - Both well capacitances (12 fF on the stage-1 follower node, 22 fF on vout) were added to
+       the schematic estimates before drawing. A vss guard runs along hold2 from TG2 through C2
+       to the SF3 gate, and the extraction of stage 2 alone gave 0.31 fF from the stage-2
+       follower node to hold2.
+     - row settling on the extraction at every corner, and the row settling of the drawn-core
+       configuration
+   * - At fs_hot the sine figure read 3.55 mV and settling 3.25 mV, from the same delay and line
+       tail as ss_hot.
+     - serious
+     - The bias line fix.
+     - rows function and settling of the crossing configuration at fs_hot
+   * - The sine margin at ff_hot is small, and a dummy gated by vin beside a follower would both
+       load vin and become a device in LVS.
+     - minor
+     - Every dummy finger of SF1 and SF3 has its gate on the follower's own source net.
+     - row function on the extraction at ff_hot; LVS of stage 1 and the output follower
+   * - CI time was budgeted without extraction, DRC, LVS and fault rebuilds.
+     - minor
+     - The whole sign-off of every configuration was timed on 8 cores.
+     - CI (time in the README)
+

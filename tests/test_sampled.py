@@ -286,6 +286,53 @@ def test_powerup_difference(late, reference, expected):
     assert figure["error_mv"] == pytest.approx(expected)
 
 
+def waves_with_release(release):
+    source, held = bowed_ramp(0.78, 1e-3, points=8)
+    table = make_cases.waves(source, held)
+    time = numpy.union1d(table["time"], [release, release + 1e-9])
+    table = {name: numpy.interp(time, table["time"], column) for name, column in table.items()}
+    table["v(en)"] = numpy.interp(time, [0.0, release, release + 1e-9, 1.0], [0.0, 0.0, 1.8, 1.8])
+    return table
+
+
+def test_release_is_the_rising_edge_of_en():
+    assert sampled.release_instant(waves_with_release(330e-9)) == pytest.approx(330.5e-9, abs=1e-12)
+
+
+def test_release_needs_en():
+    source, held = bowed_ramp(0.78, 1e-3, points=8)
+    with pytest.raises(sampled.SampleError):
+        sampled.release_instant(make_cases.waves(source, held))
+
+
+def test_release_needs_a_rising_en():
+    table = waves_with_release(330e-9)
+    table["v(en)"] = 1.8 - table["v(en)"]
+    with pytest.raises(sampled.SampleError):
+        sampled.release_instant(table)
+
+
+@pytest.mark.parametrize("release, first", [(330e-9, 2), (240e-9, 1), (401e-9, 3)])
+def test_command_takes_the_first_sample_after_release(tmp_path, release, first):
+    table = waves_with_release(release)
+    path = tmp_path / "waves.txt"
+    path.write_text(make_cases.wrdata_text(table))
+    # sampling edges lie at 201 ns plus whole periods, so a delay of 50 ns picks the edge after release + 50 ns
+    result = run_script("powerup", "--after-release", "50e-9", "--count", "1", "--waves", str(path),
+                        "--reference", str(path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "error_mv = 0"
+    samples = sampled.held_samples(table, sampled.release_instant(table) + 50e-9, 1)
+    assert samples["sampling"][0] == pytest.approx(201e-9 + first * 100e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("options", [[], ["--start", "0", "--after-release", "1e-6"]])
+def test_command_needs_one_start(options):
+    result = run_script("powerup", *options, "--count", "1", "--waves", str(CASES / "ramp_bowed.waves"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_powerup_needs_equal_runs():
     with pytest.raises(sampled.SampleError):
         sampled.run_difference(numpy.array([0.5, 0.6]), numpy.array([0.5]))

@@ -178,6 +178,17 @@ def line_excursion(lines):
     return figures
 
 
+def release_instant(waves, column="v(en)"):
+    """Time of the first rising edge of en at half the supply."""
+    if column not in waves:
+        raise SampleError(f"waveform file lacks {column}")
+    level = numpy.median(waves[COLUMNS["supply"]]) / 2
+    rising = crossings(waves["time"], waves[column], level, "rise")
+    if len(rising) == 0:
+        raise SampleError("en never rises")
+    return rising[0]
+
+
 def held_offset(source, held):
     return {"offset_mv": 1e3 * numpy.mean(held - source)}
 
@@ -207,7 +218,9 @@ def load_samples(path, start, count):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=sorted(FIGURES))
-    parser.add_argument("--start", type=float, required=True, help="first sampling edge taken, s")
+    parser.add_argument("--start", type=float, help="first sampling edge taken, s")
+    parser.add_argument("--after-release", type=float,
+                        help="take the first sampling edge this long after en rises, s (powerup)")
     parser.add_argument("--count", type=int, required=True, help="samples taken")
     parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
     parser.add_argument("--reference", help="waveform file of the reference run, for powerup "
@@ -215,12 +228,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = arguments.waves or os.path.join(folder, "waves.txt")
+    if (arguments.start is None) == (arguments.after_release is None):
+        parser.error("give exactly one of --start and --after-release")
     try:
-        samples = load_samples(path, arguments.start, arguments.count)
+        start = arguments.start
+        if arguments.after_release is not None:
+            with open(path) as handle:
+                start = release_instant(read_waves(handle.read())) + arguments.after_release
+        samples = load_samples(path, start, arguments.count)
         function, names = FIGURES[arguments.kind]
         if arguments.kind == "powerup":
             reference = load_samples(arguments.reference or os.path.join(folder, "reference.txt"),
-                                     arguments.start, arguments.count)
+                                     start, arguments.count)
             figures = run_difference(samples["held"], reference["held"])
         elif arguments.kind == "settle":
             figures = line_excursion(samples["lines"])

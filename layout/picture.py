@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+"""Writes a PNG of a built cell with the PDK's layer colours: picture.py GDS PNG [WIDTH]."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds)
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    view.load_layer_props(properties)
+    view.max_hier()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    height = int(width * box.height() / box.width())
+    view.zoom_box(box)
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main()
