@@ -7,7 +7,7 @@ JOBS ?= 4
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
-.PHONY: all deps gds picture typical test unit signoff crossings releases clean
+.PHONY: all deps gds picture typical test unit signoff crossings releases offset-split clean
 
 all: typical
 
@@ -55,6 +55,12 @@ crossings: deps gds
 	sort > build/crossings/results.txt
 	@cat build/crossings/results.txt
 	@! grep -q "no figures" build/crossings/results.txt
+
+# unit mismatch sigmas and the offset sensitivity of each device group, on the schematic
+offset-split: deps
+	@mkdir -p build/offset
+	signoff sim signoff/analysis/offset.toml unit_sigma --corner tt --schematic --samples 30 --out build/offset/unit_sigma
+	signoff sim signoff/analysis/offset.toml offset_split --corner tt --schematic --out build/offset/offset_split
 
 # the whole circuit released from power-down at eight phases of clk
 releases: deps gds

@@ -48,8 +48,8 @@ and hot corner on.
      - The window was checked at DC at tt, ss_cold and ff_hot before any transient work, and the
        levels bench prints it in every run. SF2 is wide in weak inversion and SF3 is a
        short-channel 36 um2 device. The skewed corners are crossings.
-     - levels bench; rows saturation_margin, output_low and output_high at every corner;
-       crossings pending
+     - levels bench; rows saturation_margin, output_low and output_high at every corner; the
+       crossing configuration at sf_cold and fs_hot; make crossings
    * - A stage-1 body fault cannot move a model figure.
      - serious
      - The model fault is TG1 without its pfet. The model and that fault are not built yet.
@@ -75,7 +75,8 @@ and hot corner on.
      - en forces both phases low at the clock generator input. The power-up bench releases en
        37 ns after a clk edge. The clock generator bench releases en at eight phases of clk
        and measures the gaps.
-     - rows powerup, phase_gap_release and phase_skew; whole-circuit release record pending
+     - rows powerup, phase_gap_release and phase_skew; the whole circuit released at eight
+       phases of clk by make releases (doc/crossings.md)
    * - kT/C1 referred to the input was miscounted.
      - minor
      - The noise bench measures the capacitance of each hold node at its corner and refers
@@ -90,9 +91,9 @@ and hot corner on.
    * - The core is never assembled, so DRC, LVS and extraction of separate cells miss a touching
        well, crossed routing or clock coupling onto hold1.
      - serious
-     - The core layout must be a top cell that places and routes every block, with DRC, LVS and
-       the linearity and settling rows on its extraction. It is not drawn yet.
-     - pending (layout of the core)
+     - The top cell vetsample places and routes every block. Every bench that instantiates it
+       simulates its flat extraction, with the wiring between blocks and the clock channel.
+     - DRC and LVS of the top cell in the drawn-core configuration; every row on its extraction
    * - The slow and hot corner is missing: at ss, 1.71 V and 105 C the first circuit read
        3.61 mV on the sine figure and 3.11 mV on settling.
      - serious
