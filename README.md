@@ -17,48 +17,89 @@ cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates.
             20 kOhm         stage 1                        stage 2                      output
   source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
                                | vbp1              phi1  | C1    | vbn2  phi2  | C2      | vbp3
-  iref --> bias (mirror, line filters, en) --------------+-------+-------------+---------+
+  iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/vetsample.toml` of the committed
-cells at tt, ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 105 C). Every transistor figure
-is from the schematic with estimated wire loads, because no block is drawn yet, and the noise
-figure is an estimate from .noise plus the kT/C of both hold capacitors. The rows on the model
-have no figure yet, and the area rows wait for the layout (see signoff/pending). The linearity
-and sine figures are referred to the input: their deviation is divided by the fitted gain
-when that gain is below one, so they read directly against half an LSB of the input window.
-The phase rows are the project's own rows on the clock generator bench.
+The extracted figures come from the whole CI run of commit 630a9b9 (`bash .ci/run` in a fresh
+clone with an empty HOME, 728 s on 8 cores), which ran `signoff run` on every configuration in
+signoff/. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
+cell, and the noise and level benches the extractions of the blocks alone. The schematic figures
+come from `signoff sim` of each bench at each corner on the cells of commit 51b42f5, which have
+the same devices as this release. That run put back the output follower's estimated loads, so
+the schematic carried the estimated wire loads of stage 1, the output follower and the top level
+and the n-well estimates of SF1 and SF3. Only the three small wire loads of the bias block were
+already gone with its drawing. The noise figure is an estimate from .noise plus the kT/C of both
+hold capacitors. The linearity and sine figures are
+referred to the input (their deviation is divided by the fitted gain when that gain is below
+one), so they read directly against half an LSB of the input window.
 
-| Row | Limit | Worst | Unit | Where | Range over corners | Status |
+| Row | Limit | Extracted, worst | Where | Extracted, range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| power | at most 150 | 116.43 | uW | tt |  | met on the schematic |
-| linearity | at most 3 | 2.1095 | mV | ff_hot | 0.78199 to 2.1095 | met on the schematic |
-| settling | at most 3 | 2.5733 | mV | ss_cold | 1.9714 to 2.5733 | met on the schematic |
-| noise | at most 600 | 444.39 | uV | tt temp=105 | 398.67 to 444.39 | met on the schematic |
-| offset_sigma | at most 4 | 3.1539 | mV | tt, sigma of 30 samples |  | met on the schematic |
-| powerup | at most 3 | 0.62382 | mV | ff_hot | 0.0026204 to 0.62382 | met on the schematic |
-| saturation_margin | at least 50 | 68.006 | mV | ss_cold | 68.006 to 285.34 | met on the schematic |
-| output_low | at least 0.3 | 0.48048 | V | ff_hot | 0.48048 to 1.207 | met on the schematic |
-| output_high | at most 1.55 | 1.5224 | V | ss_cold | 0.76487 to 1.5224 | met on the schematic |
-| function_typical | at most 3.125 | 2.4861 | mV | tt |  | met on the schematic |
-| function | at most 3.125 | 2.8817 | mV | ff_hot | 2.3295 to 2.8817 | met on the schematic |
-| model_agreement | at most 0.5 |  | mV |  |  | not measured |
-| linearity_model | at most 3 |  | mV |  |  | not measured |
-| sfdr | at least 48 |  | dB |  |  | not measured (stretch) |
-| powerdown_current | at most 100 | 1.4042 | nA | ff_hot |  | met on the schematic (stretch) |
-| offset | no limit | 622.68 | mV | tt | 222.64 to 964.52 | measured on the schematic (stretch) |
-| gain | no limit | 0.75936 | V/V | tt | 0.71095 to 0.78792 | measured on the schematic (stretch) |
-| area_bias | no limit |  | um2 |  |  | not measured (stretch) |
-| area_stage1 | no limit |  | um2 |  |  | not measured (stretch) |
-| area_stage2 | no limit |  | um2 |  |  | not measured (stretch) |
-| area_output | no limit |  | um2 |  |  | not measured (stretch) |
-| area_clocks | no limit |  | um2 |  |  | not measured (stretch) |
-| phase_gap | at least 0.5 | 1.9828 | ns | ff_hot | 1.9828 to 2.283 | met on the schematic |
-| phase_gap_release | at least 0.5 | 1.874 | ns | ff_hot | 1.874 to 2.1714 | met on the schematic |
-| phase_skew | at most 0.1 | 0.025 | ns | ss_cold | 0.0143 to 0.025 | met on the schematic |
+| power | at most 150 uW | 119.85 | tt | | 115.9 | met on the extraction |
+| linearity | at most 3 mV | 2.014 | ff_hot | 0.969 to 2.014 | 2.484 (ff_hot) | met on the extraction |
+| settling | at most 3 mV | 1.592 | ss_cold | 0.942 to 1.592 | 1.200 (ss_cold) | met on the extraction |
+| noise | at most 600 uV | 443.9 | tt, 105 C | 395.1 to 443.9 | 472.2 (105 C) | met on the extraction (estimate) |
+| offset_sigma | at most 4 mV | 3.329 | tt, sigma of 30 samples | | 3.14 | met on the extraction |
+| powerup | at most 3 mV | 1.7e-05 | ff_hot | 5.1e-08 to 1.7e-05 | 2.9e-06 | met on the extraction |
+| saturation_margin | at least 50 mV | 105.8 | ss_cold | 105.8 to 245.4 | 104.0 (ff_hot) | met on the extraction |
+| output_low | at least 0.3 V | 0.437 | ff_hot | 0.437 to 1.180 | 0.436 | met on the extraction |
+| output_high | at most 1.55 V | 1.491 | ss_cold | 0.707 to 1.491 | 1.491 | met on the extraction |
+| function_typical | at most 3.125 mV | 1.145 | tt | | 1.409 | met on the extraction |
+| function | at most 3.125 mV | 1.729 | ff_hot | 0.833 to 1.729 | 1.857 (ss_hot) | met on the extraction |
+| model_agreement | at most 0.5 mV | | | | | not measured: the model is not built |
+| linearity_model | at most 3 mV | | | | | not measured: the model is not built |
+| sfdr | at least 48 dB | | | | | not measured: the model is not built (stretch) |
+| powerdown_current | at most 100 nA | 1.708 | ff_hot | | 1.43 | met on the extraction (stretch) |
+| offset | no limit | 582.4 mV | tt | 171.7 to 935.5 | | measured on the extraction (stretch) |
+| gain | no limit | 0.736 V/V | tt | 0.674 to 0.776 | | measured on the extraction (stretch) |
+| area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 1188, 1730, 1575, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
+| line_excursion | at most 8 mV | 5.406 | ff_hot | 3.464 to 5.406 | 4.19 (ff_hot) | met on the extraction |
+| phase_gap | at least 0.5 ns | 2.836 | ff_hot | 2.836 to 4.493 | | met on the extraction |
+| phase_gap_release | at least 0.5 ns | 2.687 | ff_hot | 2.687 to 4.097 | | met on the extraction |
+| phase_skew | at most 0.1 ns | 0.072 | ss_cold | 0.031 to 0.072 | | met on the extraction |
+
+The corners are tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 105 C) and ff_hot (ff,
+1.89 V, 105 C), with the passives high at the slow corners and low at ff_hot. The last four rows
+are the project's own. line_excursion bounds the kick of a full-scale step on the bias lines. It
+is read at the settle bench's reads, and its largest value falls on vbn2 at the read whose stage-2
+hold sees the step, where vout does not depend on that line. What the lines leave on the held
+output is judged by the settling row. The clock rows judge the clock generator into its switch
+loads. The whole circuit is 165.6 by 62.6 um (10360 um2, bounding box of the top cell).
+
+The crossing configuration (signoff/vetsample_crossings.toml) holds the rows that missed at
+sf_cold or fs_hot before they were mended, and the same run met all four on the extraction:
+sine 1.500 mV (fs_hot), settling 1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and
+highest output 1.518 V (sf_cold). The drawn-core configuration (signoff/vetsample_core.toml)
+passed DRC and LVS on every block and on the top cell, caught the planted layout fault, and met
+its settling row on the top cell's extraction (1.592 mV at ss_cold). doc/crossings.md records
+the other crossings and the release from power-down at eight phases of clk.
+
+### Offset sigma by device group
+
+`make offset-split`, run on commit c2aeee5 on the schematic at tt, gives the gate-voltage sigma
+of one unit of each group from 30 mismatch samples, and the held output's sensitivity to a 1 mV
+threshold shift of every device of the group. A group of N independent units adds its
+sensitivity times the unit sigma over the square root of N.
+
+| Group | Units | Sensitivity | Unit sigma (mV) | Share of the offset sigma (mV) |
+|---|---|---|---|---|
+| pfet diode | 2 | 1.62 | 1.53 | 1.75 |
+| nfet reference | 1 | 1.44 | 0.82 | 1.19 |
+| nfet mirror | 4 | 2.10 | 0.82 | 0.87 |
+| SF1 | 1 | 0.67 | 1.37 | 0.92 |
+| output source | 3 | 0.93 | 1.53 | 0.82 |
+| SF3 | 1 | 0.81 | 1.00 | 0.81 |
+| SF2 | 1 | 0.74 | 0.82 | 0.61 |
+| stage-1 source | 8 | 0.70 | 1.53 | 0.38 |
+| stage-2 sink | 4 | 0.65 | 0.82 | 0.27 |
+
+Their sum in quadrature is 2.82 mV against 3.14 mV measured on the schematic; each sigma from 30
+samples carries about 13% of statistical spread. The bias block sets most of the offset. The
+stage-1 source units add little, but they must be the pfet diode's unit to mirror its current,
+and a smaller diode would raise the largest share.
 
 ## Operation
 
@@ -79,25 +120,58 @@ lines are parked at their rails and the circuit draws leakage only.
 
 | Block | File | Contents |
 |---|---|---|
-| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three filtered and switchable lines |
-| vetsample_stage1 | cells/vetsample_stage1.spice | 24 um2 pfet follower at 32 uA in its own well, transmission gate, C1 of two units |
+| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three switchable lines through wide filter switches |
+| vetsample_stage1 | cells/vetsample_stage1.spice | 21.6 um2 pfet follower (L 0.18) at 32 uA in its own well, transmission gate, C1 of two units |
 | vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower, 8 uA sink in four fingers, transmission gate, C2 of eight units |
 | vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
 | vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
-| vetsample | cells/vetsample.spice | top level with the estimated wire loads between blocks |
+| vetsample | cells/vetsample.spice | top level; its drawing places and routes every block |
+
+## Layout
+
+layout/core.py draws every block as a cell of its own and the top cell vetsample from the PDK's
+rules with klayout.db shapes. `make gds` writes the GDS into build/gds, and `make picture` writes
+doc/layout.png from it.
+
+![Top cell](doc/layout.png)
+
+| Cell | Size (um) | Drawing |
+|---|---|---|
+| vetsample_stage1 | 69.2 x 25.0 | SF1 in its own n-well on its source, eight source units in one row with end dummies, TG1, C1 of two units in a ring of ten dummies |
+| vetsample_stage2 | 63.0 x 25.0 | SF2 and the four sink units each in one row with end dummies, TG2, C2 of eight units in a ring of sixteen dummies, hold2 between vss guards |
+| vetsample_output | 25.1 x 25.0 | SF3 in its own n-well on vout, three source units in one row with end dummies |
+| vetsample_bias | 57.8 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices and filter capacitors |
+| vetsample_clocks | 60.8 x 8.7 | true and complement paths drawn as matched twins |
+| vetsample | 165.6 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield |
+
+Every dummy finger of a follower has its gate on the follower's own source net. The hold
+capacitors are cap_mim_m3_1 units whose bottom plates form one vss sheet. Their dummies have
+both plates on vss, so LVS drops them as shorted devices. The top cell labels its ports and the
+nets that the benches probe (hold1, hold2, the four phases and the three bias lines).
 
 ## Building and checking
 
-The project needs the `signoff` command installed on this machine, together with ngspice and
-the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off of this project: its last line is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
-is listed in signoff/pending with its reason.
+The project needs the `signoff` command installed on this machine, together with ngspice, Magic,
+Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off of this
+project: its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that fails is listed in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt, then runs every bench once at the typical corner and prints its figures and rows |
-| `make test` | what CI runs: the tests of the measurement script, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make` | installs the Python packages of requirements.txt, draws the layout, then runs every bench once at the typical corner and prints its figures and rows |
+| `make test` | what CI runs: the tests, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make test` |
+| `make gds` | draws the blocks and the top cell into build/gds |
+| `make picture` | writes doc/layout.png from the drawn top cell |
+| `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
+| `make releases` | releases the whole circuit from power-down at eight phases of clk at tt and ss_cold |
+| `make offset-split` | the unit mismatch sigmas and the offset sensitivity of each device group |
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/vetsample.toml | models | every row of the specification on the extraction at the four locked corners, the project's clock and bias line rows, and the two circuit faults |
+| signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, settling on the top cell's extraction, and the layout fault |
+| signoff/vetsample_crossings.toml | models | the rows that missed at sf_cold and fs_hot before they were mended |
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/vetsample.toml BENCH --corner tt`.
@@ -105,8 +179,9 @@ While designing, one bench is run at one corner with
 | Folder | Contents |
 |---|---|
 | cells | one block a file, and the top level |
+| layout | the layout script, the script that printed its clock track table, and the picture script |
 | benches | ngspice decks, one a row group, the clocked fixture (harness.spice) and the tracking fixture (track.spice) |
-| tools | tools/sampled.py, the sample, ramp, sine, settling, offset and power-up figures |
-| tests | tests of tools/sampled.py, their cases, and the planted faults |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
-| doc | design review, design failure notes |
+| tools | tools/sampled.py, the sample, ramp, sine, settling, line, offset and power-up figures |
+| tests | tests of tools/sampled.py, of the bench shadow sizes and of the layout table, their cases, and the planted faults |
+| signoff | the configurations, the copy of the locked limits, the shared bench list, the crossing and analysis configurations, and the pending list |
+| doc | design review, design failure notes, crossings record, layout picture |
