@@ -592,6 +592,61 @@ def draw_bias(layout):
 
 # first stage
 
+def drains_down(drawing, row):
+    """Each drain column taken down on met2 to a via on the vss rail."""
+    for x, kind in zip(row.columns, row.kinds):
+        if kind == "drain":
+            via1(drawing, x, row.bottom + 0.6)
+            drawing.box(MET2, x - 0.15, 0.4, x + 0.15, row.bottom + 0.6)
+            via1(drawing, x, 0.4)
+
+
+def bus_vias(drawing, y, *rows):
+    """via1 from every column of the given kind of each (row, kind) onto a met2 bus at y."""
+    for row, wanted in rows:
+        for x, kind in zip(row.columns, row.kinds):
+            if kind == wanted:
+                via1(drawing, x, y)
+
+
+def sources_up(drawing, row, top):
+    """Source and outer columns extended on met1 up to a rail edge at top."""
+    for x, kind in zip(row.columns, row.kinds):
+        if kind in ("source", "outer"):
+            drawing.box(MET1, x - 0.115, row.top, x + 0.115, top)
+
+
+def gate_pin_down(drawing, row, name):
+    """The gate strap taken down on met2 from its centre to a pin on the bottom edge."""
+    x = snap((row.gates[0][0] + row.gates[-1][1]) / 2)
+    via1(drawing, x, row.gate_y)
+    drawing.box(MET2, x - 0.15, 0.0, x + 0.15, row.gate_y)
+    drawing.pin(MET2, name, x - 0.25, 0.0, x + 0.25, 0.6)
+
+
+def gate_entry(drawing, row, name, pin_half):
+    """A pin on the left edge carried on met2 to the gate strap, which runs out on met1 to meet it."""
+    y = row.gate_y
+    entry_x = snap(row.left - 0.6)
+    drawing.box(MET1, entry_x - 0.13, y - 0.145, row.gates[0][0] + 0.1, y + 0.145)
+    via1(drawing, entry_x, y)
+    drawing.box(MET2, 0.0, y - 0.15, entry_x, y + 0.15)
+    drawing.pin(MET2, name, 0.0, y - pin_half, 0.6, y + pin_half)
+    return entry_x
+
+
+def clock_drops(drawing, names, xs, switch_n, switch_p, height):
+    """Both clock phases down from the top edge, and a met1 strap from the first to each switch gate.
+
+    The via that joins each phase to its gate strap is left to the caller.
+    """
+    for name, x in zip(names, xs):
+        drawing.box(MET2, x - 0.15, switch_n.gate_y - 0.2, x + 0.15, height)
+        drawing.pin(MET2, name, x - 0.15, height - 0.5, x + 0.15, height)
+    for row in (switch_n, switch_p):
+        drawing.box(MET1, xs[0] - 0.2, row.gate_y - 0.145, row.gates[0][0], row.gate_y + 0.145)
+
+
 def draw_stage1(layout):
     drawing = Drawing(layout, "vetsample_stage1")
     height = 25.0
@@ -646,46 +701,26 @@ def draw_stage1(layout):
     drawing.box(MET3, hold.sheet[0], 0.2, hold.sheet[2], hold.sheet[1] + 0.1)
 
     # follower drains down to vss on met2, under the follow bus
-    for x, kind in zip(follower.columns, follower.kinds):
-        if kind == "drain":
-            via1(drawing, x, follower.bottom + 0.6)
-            drawing.box(MET2, x - 0.15, 0.4, x + 0.15, follower.bottom + 0.6)
-            via1(drawing, x, 0.4)
+    drains_down(drawing, follower)
 
     # follow bus from the follower to the switch
     drawing.box(MET2, follower.columns[0] - 0.15, middle - 0.15, follow_x + 0.15, middle + 0.15)
-    for row, kind_wanted in ((follower, "source"), (source, "drain")):
-        for x, kind in zip(row.columns, row.kinds):
-            if kind == kind_wanted:
-                via1(drawing, x, middle)
+    bus_vias(drawing, middle, (follower, "source"), (source, "drain"))
     via1(drawing, follower_tap_x + TAP_WIDTH / 2, middle)
     via1(drawing, follow_x, switch_n.bottom + 0.9)
     drawing.box(MET2, follow_x - 0.15, middle, follow_x + 0.15, switch_n.bottom + 0.9)
 
     # source units: sources up to vdd, gates down to the vbp1 pin
-    for x, kind in zip(source.columns, source.kinds):
-        if kind in ("source", "outer"):
-            drawing.box(MET1, x - 0.115, source.top, x + 0.115, height - rail)
-    vbp1_x = snap((source.gates[0][0] + source.gates[-1][1]) / 2)
-    via1(drawing, vbp1_x, source.gate_y)
-    drawing.box(MET2, vbp1_x - 0.15, 0.0, vbp1_x + 0.15, source.gate_y)
-    drawing.pin(MET2, "vbp1", vbp1_x - 0.25, 0.0, vbp1_x + 0.25, 0.6)
+    sources_up(drawing, source, height - rail)
+    gate_pin_down(drawing, source, "vbp1")
 
     # vin in from the left edge to the follower gate strap
-    entry_x = snap(follower.left - 0.6)
-    drawing.box(MET1, entry_x - 0.13, follower.gate_y - 0.145, follower.gates[0][0] + 0.1, follower.gate_y + 0.145)
-    via1(drawing, entry_x, follower.gate_y)
-    drawing.box(MET2, 0.0, follower.gate_y - 0.15, entry_x, follower.gate_y + 0.15)
-    drawing.pin(MET2, "vin", 0.0, follower.gate_y - 0.15, 0.6, follower.gate_y + 0.15)
+    gate_entry(drawing, follower, "vin", 0.15)
 
     # clocks down from the top edge, on the follow side of the switch
     phi1_x = snap(follow_x - 2.3)
     phi1_b_x = snap(follow_x - 1.5)
-    for name, x in (("phi1", phi1_x), ("phi1_b", phi1_b_x)):
-        drawing.box(MET2, x - 0.15, switch_n.gate_y - 0.2, x + 0.15, height)
-        drawing.pin(MET2, name, x - 0.15, height - 0.5, x + 0.15, height)
-    for row in (switch_n, switch_p):
-        drawing.box(MET1, phi1_x - 0.2, row.gate_y - 0.145, row.gates[0][0], row.gate_y + 0.145)
+    clock_drops(drawing, ("phi1", "phi1_b"), (phi1_x, phi1_b_x), switch_n, switch_p, height)
 
     # switch gates, one wire each
     via1(drawing, phi1_x, switch_n.gate_y)
@@ -818,11 +853,7 @@ def draw_stage2(layout):
     # clocks down from the top edge, on the side away from hold2
     phi2_x = snap(left - 2.3)
     phi2_b_x = snap(left - 1.5)
-    for name, x in (("phi2", phi2_x), ("phi2_b", phi2_b_x)):
-        drawing.box(MET2, x - 0.15, switch_n.gate_y - 0.2, x + 0.15, height)
-        drawing.pin(MET2, name, x - 0.15, height - 0.5, x + 0.15, height)
-    for row in (switch_n, switch_p):
-        drawing.box(MET1, phi2_x - 0.2, row.gate_y - 0.145, row.gates[0][0], row.gate_y + 0.145)
+    clock_drops(drawing, ("phi2", "phi2_b"), (phi2_x, phi2_b_x), switch_n, switch_p, height)
 
     # switch gates, one wire each
     via1(drawing, phi2_x, switch_n.gate_y)
@@ -890,38 +921,21 @@ def draw_output(layout):
     tap_row(drawing, 0.3, width - 0.3, 0.2, "p")
 
     # follower drains down to vss on met2, under the vout bus
-    for x, kind in zip(follower.columns, follower.kinds):
-        if kind == "drain":
-            via1(drawing, x, follower.bottom + 0.6)
-            drawing.box(MET2, x - 0.15, 0.4, x + 0.15, follower.bottom + 0.6)
-            via1(drawing, x, 0.4)
+    drains_down(drawing, follower)
 
     # vout bus across both rows
-    bus_left = follower.columns[0]
-    drawing.box(MET2, bus_left - 0.15, middle - 0.15, width, middle + 0.15)
-    for row, kind_wanted in ((follower, "source"), (source, "drain")):
-        for x, kind in zip(row.columns, row.kinds):
-            if kind == kind_wanted:
-                via1(drawing, x, middle)
+    drawing.box(MET2, follower.columns[0] - 0.15, middle - 0.15, width, middle + 0.15)
+    bus_vias(drawing, middle, (follower, "source"), (source, "drain"))
     via1(drawing, tap_x + TAP_WIDTH / 2, middle)
     drawing.pin(MET2, "vout", width - 0.6, middle - 0.25, width, middle + 0.25)
 
     # source units: sources up to vdd, gates down to the vbp3 pin
-    for x, kind in zip(source.columns, source.kinds):
-        if kind in ("source", "outer"):
-            drawing.box(MET1, x - 0.115, source.top, x + 0.115, height - rail)
-    vbp3_x = snap((source.gates[0][0] + source.gates[-1][1]) / 2)
-    via1(drawing, vbp3_x, source.gate_y)
-    drawing.box(MET2, vbp3_x - 0.15, 0.0, vbp3_x + 0.15, source.gate_y)
-    drawing.pin(MET2, "vbp3", vbp3_x - 0.25, 0.0, vbp3_x + 0.25, 0.6)
+    sources_up(drawing, source, height - rail)
+    gate_pin_down(drawing, source, "vbp3")
 
     # hold2 in from the left edge to the follower gate strap, between vss guards
     hold_y = follower.gate_y
-    entry_x = snap(follower.left - 0.6)
-    drawing.box(MET1, entry_x - 0.13, hold_y - 0.145, follower.gates[0][0] + 0.1, hold_y + 0.145)
-    via1(drawing, entry_x, hold_y)
-    drawing.box(MET2, 0.0, hold_y - 0.15, entry_x, hold_y + 0.15)
-    drawing.pin(MET2, "hold2", 0.0, hold_y - 0.25, 0.6, hold_y + 0.25)
+    entry_x = gate_entry(drawing, follower, "hold2", 0.25)
     guard_end = snap(entry_x + 0.7)
     for y1, y2 in ((hold_y - 1.1, hold_y - 0.7), (hold_y + 0.7, hold_y + 1.1)):
         drawing.box(MET2, 0.0, y1, guard_end, y2)
