@@ -48,6 +48,25 @@ def test_shadow_device_copies_its_current_source_unit(shadow):
     assert model_and_sizes(bench[shadow]) == cell_units[0]
 
 
+# each device of the unit mismatch bench and the cell device whose unit it stands for
+UNITS = {
+    "xsf1": ("cells/vetsample_stage1.spice", "xfollower"),
+    "xsf2": ("cells/vetsample_stage2.spice", "xfollower"),
+    "xsf3": ("cells/vetsample_output.spice", "xfollower"),
+    "xsource": ("cells/vetsample_stage1.spice", "xsource1"),
+    "xsink": ("cells/vetsample_stage2.spice", "xsink1"),
+}
+
+
+@pytest.mark.parametrize("unit", sorted(UNITS))
+def test_unit_mismatch_device_copies_its_cell_device(unit):
+    bench = device_lines((ROOT / "benches/unit_sigma.sp").read_text())
+    assert unit in bench, f"{unit} is missing from the unit mismatch bench"
+    path, name = UNITS[unit]
+    cell = device_lines((ROOT / path).read_text())
+    assert model_and_sizes(bench[unit]) == model_and_sizes(cell[name])
+
+
 def test_size_comparison_sees_a_changed_length():
     unit = "xsource1 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
     shadow = "xshadow drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"

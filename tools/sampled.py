@@ -210,9 +210,9 @@ FIGURES = {
 }
 
 
-def load_samples(path, start, count):
+def load_waves(path):
     with open(path) as handle:
-        return held_samples(read_waves(handle.read()), start, count)
+        return read_waves(handle.read())
 
 
 def main(argv=None):
@@ -231,14 +231,14 @@ def main(argv=None):
     if (arguments.start is None) == (arguments.after_release is None):
         parser.error("give exactly one of --start and --after-release")
     try:
+        waves = load_waves(path)
         start = arguments.start
         if arguments.after_release is not None:
-            with open(path) as handle:
-                start = release_instant(read_waves(handle.read())) + arguments.after_release
-        samples = load_samples(path, start, arguments.count)
+            start = release_instant(waves) + arguments.after_release
+        samples = held_samples(waves, start, arguments.count)
         function, names = FIGURES[arguments.kind]
         if arguments.kind == "powerup":
-            reference = load_samples(arguments.reference or os.path.join(folder, "reference.txt"),
+            reference = held_samples(load_waves(arguments.reference or os.path.join(folder, "reference.txt")),
                                      start, arguments.count)
             figures = run_difference(samples["held"], reference["held"])
         elif arguments.kind == "settle":
