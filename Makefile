@@ -1,5 +1,5 @@
 CONFIG := signoff/vetsample.toml
-BENCHES := levels power ramp sine settle noise offset powerup headroom powerdown clocks
+BENCHES := levels power ramp sine settle noise offset powerup headroom powerdown clocks model
 CROSSING_CORNERS := sf_cold fs_hot ff_low_hot tt_low_cold ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := levels clocks sine ramp settle headroom
 RELEASES := 1.5u,1.5125u,1.525u,1.5375u,1.55u,1.5625u,1.575u,1.5875u

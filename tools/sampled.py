@@ -34,7 +34,7 @@ class SampleError(Exception):
     pass
 
 
-def read_waves(text):
+def read_waves(text, required=tuple(COLUMNS.values())):
     lines = text.splitlines()
     if not lines:
         raise SampleError("empty waveform file")
@@ -60,7 +60,7 @@ def read_waves(text):
     if numpy.any(numpy.diff(table[:, 0]) < 0):
         raise SampleError("time does not increase")
     waves = {name: table[:, column] for column, name in enumerate(names)}
-    missing = [name for name in COLUMNS.values() if name not in waves]
+    missing = [name for name in required if name not in waves]
     if missing:
         raise SampleError(f"waveform file lacks {', '.join(missing)}")
     return waves
@@ -115,18 +115,22 @@ def input_referred(error, gain):
     return error / min(gain, 1.0)
 
 
-def endpoint_figures(source, held):
+def endpoint_errors(source, held):
+    """Each held sample's distance from the line through the two end samples, and that line's gain."""
     span = source[-1] - source[0]
     if span <= 0:
         raise SampleError("the ramp does not rise")
     gain = (held[-1] - held[0]) / span
     if gain <= 0:
         raise SampleError(f"endpoint gain {gain:.4g} is not positive")
-    line = held[0] + gain * (source - source[0])
-    inl = numpy.max(numpy.abs(held - line))
+    return held - held[0] - gain * (source - source[0]), gain
+
+
+def endpoint_figures(source, held):
+    errors, gain = endpoint_errors(source, held)
     offset = held[0] + gain * (RAMP_OFFSET_INPUT_V - source[0]) - RAMP_OFFSET_INPUT_V
     return {
-        "inl_mv": 1e3 * input_referred(inl, gain),
+        "inl_mv": 1e3 * input_referred(numpy.max(numpy.abs(errors)), gain),
         "gain": gain,
         "offset_mv": 1e3 * offset,
     }
@@ -210,9 +214,9 @@ FIGURES = {
 }
 
 
-def load_waves(path):
+def load_waves(path, required=tuple(COLUMNS.values())):
     with open(path) as handle:
-        return read_waves(handle.read())
+        return read_waves(handle.read(), required)
 
 
 def main(argv=None):

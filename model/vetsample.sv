@@ -1,0 +1,203 @@
+// vetsample real-number model: stage 1, stage 2 and the output follower.
+// Every coefficient is read from the parameter file named by +params, which the
+// model bench fits from block simulations at one corner. Time is in ns.
+
+`timescale 1ns/1ps
+
+package vetsample_parameters;
+
+  function automatic real parameter_value(input string name);
+    integer file, count;
+    string key, path;
+    real value;
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "no +params file given");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "cannot open parameter file %s", path);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", key, value);
+      if (count == 2 && key == name) begin
+        $fclose(file);
+        return value;
+      end
+    end
+    $fclose(file);
+    $fatal(1, "parameter %s is missing from %s", name, path);
+    return 0.0;
+  endfunction
+
+  function automatic real cubic(input real x, input real c0, input real c1, input real c2, input real c3);
+    return c0 + x * (c1 + x * (c2 + x * c3));
+  endfunction
+
+  // share of the remaining error that a first-order approach removes in one step
+  function automatic real approach(input real step_ns, input real tau_s);
+    return 1.0 - $exp(-step_ns * 1e-9 / tau_s);
+  endfunction
+
+endpackage
+
+
+// pfet follower, transmission gate and C1: tracks while phi1 is high, and until
+// the switch has opened, an aperture time after phi1 falls that depends on the level
+module vetsample_stage1_model (
+  input logic tick,
+  input logic phi1,
+  input real step_ns,
+  input real vin,
+  output real hold1
+);
+  import vetsample_parameters::*;
+
+  real center, p0, p1, p2, p3;
+  real tau;
+  real level, a0, a1, s0, s1, s2;
+  real target, aperture_ns, opens_ns, opened;
+  logic closed = 1'b0;
+
+  initial begin
+    center = parameter_value("stage1.center");
+    p0 = parameter_value("stage1.p0");
+    p1 = parameter_value("stage1.p1");
+    p2 = parameter_value("stage1.p2");
+    p3 = parameter_value("stage1.p3");
+    tau = parameter_value("stage1.tau");
+    level = parameter_value("stage1.level");
+    a0 = parameter_value("stage1.aperture0");
+    a1 = parameter_value("stage1.aperture1");
+    s0 = parameter_value("stage1.step0");
+    s1 = parameter_value("stage1.step1");
+    s2 = parameter_value("stage1.step2");
+    hold1 = p0;
+  end
+
+  always @(posedge phi1)
+    closed = 1'b1;
+
+  // the switch cannot open before phi1 falls, whatever the fit says
+  always @(negedge phi1) begin
+    aperture_ns = 1e9 * (a0 + a1 * (hold1 - level));
+    opens_ns = $realtime + (aperture_ns > 0.0 ? aperture_ns : 0.0);
+  end
+
+  // the step in which the switch opens is cut at the opening, so the aperture is not rounded to a step
+  always @(posedge tick) if (closed) begin
+    target = cubic(vin - center, p0, p1, p2, p3);
+    if (!phi1 && $realtime >= opens_ns) begin
+      closed = 1'b0;
+      opened = hold1 + (target - hold1) * approach(opens_ns - ($realtime - step_ns), tau);
+      hold1 <= opened + cubic(opened - level, s0, s1, s2, 0.0);
+    end else
+      hold1 <= hold1 + (target - hold1) * approach(step_ns, tau);
+  end
+
+endmodule
+
+
+// nfet follower, transmission gate and C2: tracks while phi2 is high. As the switch
+// opens, hold2 gains a share of the step it has just taken, which a slewing follower
+// and the output follower's kickback leave; in hold, a share of each change of hold1
+// couples through the open switch.
+module vetsample_stage2_model (
+  input logic tick,
+  input logic phi2,
+  input real step_ns,
+  input real hold1,
+  output real hold2
+);
+  import vetsample_parameters::*;
+
+  real center, p0, p1, p2, p3;
+  real tau_rise, tau_fall, kick_rise, kick_fall;
+  real level, s0, s1, s2, feedthrough;
+  real target, hold1_before, closed_at, moved;
+
+  initial begin
+    center = parameter_value("stage2.center");
+    p0 = parameter_value("stage2.p0");
+    p1 = parameter_value("stage2.p1");
+    p2 = parameter_value("stage2.p2");
+    p3 = parameter_value("stage2.p3");
+    tau_rise = parameter_value("stage2.tau_rise");
+    tau_fall = parameter_value("stage2.tau_fall");
+    kick_rise = parameter_value("stage2.kick_rise");
+    kick_fall = parameter_value("stage2.kick_fall");
+    level = parameter_value("stage2.level");
+    s0 = parameter_value("stage2.step0");
+    s1 = parameter_value("stage2.step1");
+    s2 = parameter_value("stage2.step2");
+    feedthrough = parameter_value("stage2.feedthrough");
+    hold2 = p0;
+    hold1_before = 0.0;
+    closed_at = p0;
+  end
+
+  always @(posedge tick) begin
+    if (phi2) begin
+      target = cubic(hold1 - center, p0, p1, p2, p3);
+      hold2 <= hold2 + (target - hold2) * approach(step_ns, target > hold2 ? tau_rise : tau_fall);
+    end else
+      hold2 <= hold2 + feedthrough * (hold1 - hold1_before);
+    hold1_before = hold1;
+  end
+
+  always @(posedge phi2)
+    closed_at = hold2;
+
+  // hold step as the switch opens
+  always @(negedge phi2) begin
+    moved = hold2 - closed_at;
+    hold2 <= hold2 + cubic(hold2 - level, s0, s1, s2, 0.0) + (moved > 0.0 ? kick_rise : kick_fall) * moved;
+  end
+
+endmodule
+
+
+// pfet follower into the comparator load, never clocked
+module vetsample_output_model (
+  input logic tick,
+  input real step_ns,
+  input real hold2,
+  output real vout
+);
+  import vetsample_parameters::*;
+
+  real center, p0, p1, p2, p3;
+  real tau_rise, tau_fall;
+  real target;
+
+  initial begin
+    center = parameter_value("output.center");
+    p0 = parameter_value("output.p0");
+    p1 = parameter_value("output.p1");
+    p2 = parameter_value("output.p2");
+    p3 = parameter_value("output.p3");
+    tau_rise = parameter_value("output.tau_rise");
+    tau_fall = parameter_value("output.tau_fall");
+    vout = p0;
+  end
+
+  always @(posedge tick) begin
+    target = cubic(hold2 - center, p0, p1, p2, p3);
+    vout <= vout + (target - vout) * approach(step_ns, target > vout ? tau_rise : tau_fall);
+  end
+
+endmodule
+
+
+module vetsample_model (
+  input logic tick,
+  input logic phi1,
+  input logic phi2,
+  input real step_ns,
+  input real vin,
+  output real vout
+);
+  real hold1, hold2;
+
+  vetsample_stage1_model stage1 (.tick, .phi1, .step_ns, .vin, .hold1);
+  vetsample_stage2_model stage2 (.tick, .phi2, .step_ns, .hold1, .hold2);
+  vetsample_output_model output_follower (.tick, .step_ns, .hold2, .vout);
+
+endmodule

@@ -1,0 +1,123 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+
+import bench  # noqa: E402
+import sampled  # noqa: E402
+import stagefit  # noqa: E402
+
+LINEAR = {
+    "clocks.phi1_rise_ns": 54.75, "clocks.phi1_fall_ns": 1.06, "clocks.phi2_rise_ns": 4.0,
+    "clocks.phi2_fall_ns": 51.67, "clocks.read_delay_ns": 40.0,
+    "stage1.center": 0.4, "stage1.p0": 1.1, "stage1.p1": 1.0, "stage1.p2": 0.0, "stage1.p3": 0.0,
+    "stage1.tau": 1.5e-9, "stage1.level": 1.1, "stage1.aperture0": 1.5e-9, "stage1.aperture1": 0.0,
+    "stage1.step0": 0.0, "stage1.step1": 0.0, "stage1.step2": 0.0,
+    "stage2.center": 1.1, "stage2.p0": 0.5, "stage2.p1": 0.9, "stage2.p2": 0.0, "stage2.p3": 0.0,
+    "stage2.tau_rise": 5e-9, "stage2.tau_fall": 5e-9, "stage2.kick_rise": 0.0, "stage2.kick_fall": 0.0,
+    "stage2.level": 0.5,
+    "stage2.step0": 0.0, "stage2.step1": 0.0, "stage2.step2": 0.0, "stage2.feedthrough": 0.0,
+    "output.center": 0.5, "output.p0": 0.9, "output.p1": 0.8, "output.p2": 0.0, "output.p3": 0.0,
+    "output.tau_rise": 5e-9, "output.tau_fall": 5e-9,
+}
+RAMP = ["+shape=ramp", "+ramp_start_v=0.2", "+ramp_stop_v=0.6", "+ramp_start_ns=500", "+ramp_stop_ns=6800"]
+SINE = ["+shape=sine", "+sine_offset_v=0.4", "+sine_amplitude_v=0.2", "+sine_frequency_hz=2.34375e6"]
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model")
+    bench.compile_model(str(path))
+    return path
+
+
+def run(folder, name, arguments, samples=64, **changes):
+    parameters = dict(LINEAR, **{key.replace("__", "."): value for key, value in changes.items()})
+    path = str(folder / f"{name}.parameters")
+    bench.write_parameters(path, parameters)
+    return bench.run_model(str(folder), path, name, samples, arguments)
+
+
+def test_linear_chain_has_the_product_gain_and_no_bow(folder):
+    # the ramp starts before the first sample and ends after the last, so every sample lags alike
+    source, held = run(folder, "linear", RAMP[:3] + ["+ramp_start_ns=400", "+ramp_stop_ns=6900"])
+    figures = sampled.endpoint_figures(source, held)
+    assert figures["gain"] == pytest.approx(0.72, abs=1e-4)
+    assert figures["inl_mv"] < 0.005
+    assert source[0] == pytest.approx(0.2 + 0.4 * 101 / 6500, abs=1e-4)
+
+
+def test_curved_stage2_bows_the_ramp_by_its_term(folder):
+    # 0.045 (x - 1.1)^2 over 1.1 +- 0.2 bows hold2 by 1.8 mV, 1.44 mV at vout, 2.0 mV at the input
+    source, held = run(folder, "curved", RAMP, stage2__p2=0.045)
+    assert sampled.endpoint_figures(source, held)["inl_mv"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_hold_step_and_feedthrough_move_the_output(folder):
+    source, linear = run(folder, "reference", RAMP)
+    _, stepped = run(folder, "stepped", RAMP, stage2__step0=-5e-3)
+    _, quick = run(folder, "quick", RAMP, output__tau_rise=0.2e-9, output__tau_fall=0.2e-9)
+    _, coupled = run(folder, "coupled", RAMP, stage2__feedthrough=0.1, output__tau_rise=0.2e-9,
+                     output__tau_fall=0.2e-9)
+    assert numpy.mean((stepped - linear)[:-1]) == pytest.approx(-4e-3, abs=0.01e-3)
+    # hold1 follows the ramp from the opening (1.06 + 1.5 ns) to the read (91.67 ns) less its 1.5 ns lag
+    assert numpy.mean((coupled - quick)[:-1]) == pytest.approx(0.8 * 0.1 * 0.4 / 6300 * 88.61, abs=0.01e-3)
+
+
+def test_level_dependent_aperture_makes_the_second_harmonic(folder):
+    # a lag of 2 ns/V times the level gives a second harmonic of a1 A^2 w / 2
+    _, held = run(folder, "aperture", SINE, stage1__aperture1=2e-9)
+    figures = stagefit.spectrum_figures(held, 15)
+    second = 2e-9 * 0.2 ** 2 * 2 * math.pi * 2.34375e6 / 2
+    assert figures["spur_harmonic"] == 2
+    assert figures["sfdr_db"] == pytest.approx(20 * math.log10(0.2 / second), abs=0.3)
+
+
+def test_negative_aperture_opens_at_the_edge(folder):
+    _, edge = run(folder, "edge", SINE, stage1__aperture0=0.0)
+    _, early = run(folder, "early", SINE, stage1__aperture0=-1e-9)
+    assert numpy.max(numpy.abs(early - edge)) == 0.0
+
+
+def test_slow_stage2_fall_shows_as_incomplete_steps(folder):
+    _, fast = run(folder, "fast", SINE)
+    _, slow = run(folder, "slow", SINE, stage2__tau_fall=9e-9)
+    assert stagefit.spectrum_figures(fast, 15)["sfdr_db"] > 80
+    assert stagefit.spectrum_figures(slow, 15)["sfdr_db"] < 70
+
+
+def test_missing_parameter_fails(folder):
+    parameters = dict(LINEAR)
+    del parameters["stage2.feedthrough"]
+    path = str(folder / "missing.parameters")
+    bench.write_parameters(path, parameters)
+    with pytest.raises(bench.BenchError):
+        bench.run_model(str(folder), path, "missing", 64, RAMP)
+
+
+def test_garbled_parameter_or_stimulus_fails(folder):
+    path = str(folder / "garbled.parameters")
+    bench.write_parameters(path, LINEAR)
+    with open(path) as handle:
+        text = handle.read().replace("stage1.tau 1.5", "stage1.tau x1.5")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with pytest.raises(bench.BenchError):
+        bench.run_model(str(folder), path, "garbled", 64, RAMP)
+    with pytest.raises(bench.BenchError):
+        run(folder, "square", ["+shape=square"])
+
+
+def test_staircase_steps_between_levels_at_the_phase():
+    text = bench.staircase("hold1", [1.0, 1.1, 1.2], 55e-9)
+    values = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[0] == (0.0, 1.0)
+    assert points[1] == pytest.approx((bench.STAIR_START + 100e-9 + 55e-9, 1.0))
+    assert points[2] == pytest.approx((bench.STAIR_START + 100e-9 + 56e-9, 1.1))
+    assert points[-1] == pytest.approx((bench.STAIR_START + 200e-9 + 56e-9, 1.2))

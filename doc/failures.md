@@ -120,3 +120,26 @@ A stage-1 source unit of W 8 L 0.5 (attempt B above) has the W/L of the W 16 L 1
 not its current, since short-channel effects differ between the two lengths. Every pfet current
 source must use the diode's unit, so a change of unit length is a change of all three rows and
 of the diode, whose area sets part of the offset.
+
+## Model: a stage-1 time constant that turns negative
+
+The first model of stage 1 had hold1 approach its transfer with a time constant linear in the
+input, fitted from the lag of held samples on a clocked 2.34 MHz sine. At tt (extraction, model
+bench in a working copy) the fit gave 0.20 ns at mid-range falling by 1.17 ns/V, so negative at
+the top of the range, and the bench stopped. The held samples lag the phi1 edge by only 0.0 to
+0.8 ns, less at the top of the range, because the transmission gate opens after the phi1 edge
+and later at high levels, where the pfet holds on until phi1_b is nearly at vdd. The model now
+tracks with one time constant, timed from input steps in track, and opens the switch an aperture
+time after phi1 falls that is linear in the level. The sine fits this within 0.34 mV at tt.
+
+## Model: rise and fall time constants from large steps
+
+Timing stage 1 from 0.2 V input steps gave 2.19 ns rising and 1.53 ns falling at tt. With those
+two time constants the sine's lag came out asymmetric, and the aperture fit left 0.6 mV of
+residual. The asymmetry belongs to large steps, which the sine never takes inside one track
+phase, so stage 1 keeps the mean of the two. For stage 2 and the output follower the time taken
+to cover 63% of a full-scale step (1.5 ns rising, 9.1 ns falling on stage 2 at tt) left a tail
+in the transistors that a first-order approach with those constants does not have. Those
+constants are now the ones that leave the measured residual at the end of track (stage 2) or at
+the read (output follower). With them the model's SFDR at tt read 47.94 dB against 47.95 dB for
+the transistors' 64-sample sine, where the first model read 44.36 dB.
