@@ -7,7 +7,7 @@ JOBS ?= 4
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
-.PHONY: all deps gds picture typical test unit signoff crossings releases offset-split clean
+.PHONY: all deps gds picture figures typical test unit signoff crossings releases offset-split clean
 
 all: typical
 
@@ -22,6 +22,10 @@ gds:
 # the picture of the top cell in the documentation
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/vetsample.gds doc/layout.png 1000
+
+# the datasheet's plots, from the run folders of the last sign-off run of signoff/vetsample.toml
+figures: deps
+	$(PYTHON) doc/figures.py build/signoff/vetsample/spec doc
 
 # every bench once at the typical corner, with its figures and rows
 typical: deps gds

@@ -52,8 +52,11 @@ and hot corner on.
        crossing configuration at sf_cold and fs_hot; make crossings
    * - A stage-1 body fault cannot move a model figure.
      - serious
-     - The model fault is TG1 without its pfet. The model and that fault are not built yet.
-     - pending (model, stage1_nfet_only)
+     - The model fault is TG1 without its pfet. The model takes each stage's transfer from a
+       clocked simulation of that stage, so it sees the switch limit. With the fault, the model
+       bench at tt read an endpoint INL of 78 mV on the model's 1024-sample ramp (working copy,
+       extraction of the patched layout).
+     - row linearity_model; fault stage1_nfet_only
    * - The offset budget does not close at the planned follower sizes.
      - serious
      - SF1 is 24 um2 and SF3 36 um2. The pfet diode is two 16 um2 units, which is below the
@@ -131,7 +134,7 @@ and hot corner on.
      - serious
      - Each circuit fault patches the same slip into the layout script as well, and its build
        remakes the GDS. The patched layouts match their patched schematics in LVS.
-     - faults stage2_sink_quarter and stage2_gates_swapped; stage1_nfet_only waits for the model
+     - faults stage2_sink_quarter, stage2_gates_swapped and stage1_nfet_only
    * - Listing the drawn top cell would hide the blocks from the stand-in sine bench.
      - withdrawn
      - A whole sign-off run of the first circuit with the top cell listed beside its blocks
@@ -167,4 +170,3 @@ and hot corner on.
      - minor
      - The whole sign-off of every configuration was timed on 8 cores.
      - CI (time in the README)
-

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vetsample model bench: block characterisation, the model, and the transistor ramp at one corner."""
+"""vetsample model bench: block characterisation, the model, and the whole circuit's ramp and sine at one corner."""
 
 import os
 import re
@@ -21,7 +21,8 @@ PERIOD = 100e-9
 TRACK_BEFORE_EDGE = 2e-9
 RANGE_MARGIN = 0.015
 STAIR_LEVELS = 32
-LARGE_STEPS = 9
+# each large step is followed by a sample with no step, which sees only the next step through its switch
+LARGE_STEPS = ("low", "low", "high", "high", "low", "low", "high", "high", "low")
 
 # stage-1 deck: ramp samples, input steps in track, then sine samples after the sine has started
 RAMP_WINDOW = (0.55e-6, 3.7e-6)
@@ -114,7 +115,10 @@ def stage1_samples(waves):
     taus = {"rise": [], "fall": []}
     for step in STAGE1_STEPS:
         start = step + SOURCE_EDGE / 2
-        open_ = opens[opens > step][0]
+        later = opens[opens > step]
+        if len(later) == 0:
+            raise BenchError(f"stage 1: phi1 does not fall after the input step at {step:g} s")
+        open_ = later[0]
         final = numpy.interp(open_ - TRACK_BEFORE_EDGE, time, hold)
         direction = "rise" if numpy.interp(step + SOURCE_EDGE, time, source) > numpy.interp(step, time, source) \
             else "fall"
@@ -135,8 +139,8 @@ def staircase(node, levels, phase_s, edge=1e-9):
 
 
 def stair_levels(low, high):
-    """The stair, then pairs of equal levels, so that each large step is followed by a sample with none."""
-    return list(numpy.linspace(low, high, STAIR_LEVELS)) + [low, low, high, high, low, low, high, high, low]
+    ends = {"low": low, "high": high}
+    return list(numpy.linspace(low, high, STAIR_LEVELS)) + [ends[name] for name in LARGE_STEPS]
 
 
 def stair_samples(waves, input_name, output_name, phase_s, clocked):
@@ -151,7 +155,7 @@ def stair_samples(waves, input_name, output_name, phase_s, clocked):
     level = numpy.median(waves["v(vdd)"]) / 2
     closes = stagefit.crossings(time, waves["v(phi2)"], level, "rise")
     opens = stagefit.crossings(time, waves["v(phi2)"], level, "fall")
-    switches = STAIR_START + numpy.arange(STAIR_LEVELS + LARGE_STEPS) * PERIOD + phase_s
+    switches = STAIR_START + numpy.arange(STAIR_LEVELS + len(LARGE_STEPS)) * PERIOD + phase_s
     rows = []
     for switch in switches:
         close = closes[closes > switch]

@@ -1,11 +1,8 @@
-// vetsample real-number model: stage 1, stage 2 and the output follower.
-// Every coefficient is read from the parameter file named by +params, which the
-// model bench fits from block simulations at one corner. Time is in ns.
-
 `timescale 1ns/1ps
 
 package vetsample_parameters;
 
+  // every coefficient comes from the file named by +params, which the model bench fits
   function automatic real parameter_value(input string name);
     integer file, count;
     string key, path;
@@ -50,26 +47,23 @@ module vetsample_stage1_model (
 );
   import vetsample_parameters::*;
 
-  real center, p0, p1, p2, p3;
+  real center, p[0:3];
   real tau;
-  real level, a0, a1, s0, s1, s2;
+  real level, a0, a1, s[0:2];
   real target, aperture_ns, opens_ns, opened;
   logic closed = 1'b0;
 
   initial begin
     center = parameter_value("stage1.center");
-    p0 = parameter_value("stage1.p0");
-    p1 = parameter_value("stage1.p1");
-    p2 = parameter_value("stage1.p2");
-    p3 = parameter_value("stage1.p3");
+    for (int index = 0; index < 4; index++)
+      p[index] = parameter_value($sformatf("stage1.p%0d", index));
     tau = parameter_value("stage1.tau");
     level = parameter_value("stage1.level");
     a0 = parameter_value("stage1.aperture0");
     a1 = parameter_value("stage1.aperture1");
-    s0 = parameter_value("stage1.step0");
-    s1 = parameter_value("stage1.step1");
-    s2 = parameter_value("stage1.step2");
-    hold1 = p0;
+    for (int index = 0; index < 3; index++)
+      s[index] = parameter_value($sformatf("stage1.step%0d", index));
+    hold1 = p[0];
   end
 
   always @(posedge phi1)
@@ -83,11 +77,11 @@ module vetsample_stage1_model (
 
   // the step in which the switch opens is cut at the opening, so the aperture is not rounded to a step
   always @(posedge tick) if (closed) begin
-    target = cubic(vin - center, p0, p1, p2, p3);
+    target = cubic(vin - center, p[0], p[1], p[2], p[3]);
     if (!phi1 && $realtime >= opens_ns) begin
       closed = 1'b0;
       opened = hold1 + (target - hold1) * approach(opens_ns - ($realtime - step_ns), tau);
-      hold1 <= opened + cubic(opened - level, s0, s1, s2, 0.0);
+      hold1 <= opened + cubic(opened - level, s[0], s[1], s[2], 0.0);
     end else
       hold1 <= hold1 + (target - hold1) * approach(step_ns, tau);
   end
@@ -108,34 +102,31 @@ module vetsample_stage2_model (
 );
   import vetsample_parameters::*;
 
-  real center, p0, p1, p2, p3;
+  real center, p[0:3];
   real tau_rise, tau_fall, kick_rise, kick_fall;
-  real level, s0, s1, s2, feedthrough;
+  real level, s[0:2], feedthrough;
   real target, hold1_before, closed_at, moved;
 
   initial begin
     center = parameter_value("stage2.center");
-    p0 = parameter_value("stage2.p0");
-    p1 = parameter_value("stage2.p1");
-    p2 = parameter_value("stage2.p2");
-    p3 = parameter_value("stage2.p3");
+    for (int index = 0; index < 4; index++)
+      p[index] = parameter_value($sformatf("stage2.p%0d", index));
     tau_rise = parameter_value("stage2.tau_rise");
     tau_fall = parameter_value("stage2.tau_fall");
     kick_rise = parameter_value("stage2.kick_rise");
     kick_fall = parameter_value("stage2.kick_fall");
     level = parameter_value("stage2.level");
-    s0 = parameter_value("stage2.step0");
-    s1 = parameter_value("stage2.step1");
-    s2 = parameter_value("stage2.step2");
+    for (int index = 0; index < 3; index++)
+      s[index] = parameter_value($sformatf("stage2.step%0d", index));
     feedthrough = parameter_value("stage2.feedthrough");
-    hold2 = p0;
+    hold2 = p[0];
     hold1_before = 0.0;
-    closed_at = p0;
+    closed_at = p[0];
   end
 
   always @(posedge tick) begin
     if (phi2) begin
-      target = cubic(hold1 - center, p0, p1, p2, p3);
+      target = cubic(hold1 - center, p[0], p[1], p[2], p[3]);
       hold2 <= hold2 + (target - hold2) * approach(step_ns, target > hold2 ? tau_rise : tau_fall);
     end else
       hold2 <= hold2 + feedthrough * (hold1 - hold1_before);
@@ -148,7 +139,7 @@ module vetsample_stage2_model (
   // hold step as the switch opens
   always @(negedge phi2) begin
     moved = hold2 - closed_at;
-    hold2 <= hold2 + cubic(hold2 - level, s0, s1, s2, 0.0) + (moved > 0.0 ? kick_rise : kick_fall) * moved;
+    hold2 <= hold2 + cubic(hold2 - level, s[0], s[1], s[2], 0.0) + (moved > 0.0 ? kick_rise : kick_fall) * moved;
   end
 
 endmodule
@@ -163,23 +154,21 @@ module vetsample_output_model (
 );
   import vetsample_parameters::*;
 
-  real center, p0, p1, p2, p3;
+  real center, p[0:3];
   real tau_rise, tau_fall;
   real target;
 
   initial begin
     center = parameter_value("output.center");
-    p0 = parameter_value("output.p0");
-    p1 = parameter_value("output.p1");
-    p2 = parameter_value("output.p2");
-    p3 = parameter_value("output.p3");
+    for (int index = 0; index < 4; index++)
+      p[index] = parameter_value($sformatf("output.p%0d", index));
     tau_rise = parameter_value("output.tau_rise");
     tau_fall = parameter_value("output.tau_fall");
-    vout = p0;
+    vout = p[0];
   end
 
   always @(posedge tick) begin
-    target = cubic(hold2 - center, p0, p1, p2, p3);
+    target = cubic(hold2 - center, p[0], p[1], p[2], p[3]);
     vout <= vout + (target - vout) * approach(step_ns, target > vout ? tau_rise : tau_fall);
   end
 

@@ -1,6 +1,3 @@
-// Drives the model with a ramp or a sine and writes one line per sample: the
-// source voltage at the falling edge of phi1 and vout at the read.
-
 `timescale 1ns/1ps
 
 module vetsample_tb;
@@ -86,7 +83,7 @@ module vetsample_tb;
     phi2 = high($realtime, phi2_rise_ns, phi2_fall_ns);
   end
 
-  // samples and reads
+  // one line per sample: the source at the falling edge of phi1, and vout at the read
   integer file, written = 0;
   logic sampled = 1'b0, reading = 1'b0;
   real sampled_v, read_at_ns;

@@ -121,3 +121,97 @@ def test_staircase_steps_between_levels_at_the_phase():
     assert points[1] == pytest.approx((bench.STAIR_START + 100e-9 + 55e-9, 1.0))
     assert points[2] == pytest.approx((bench.STAIR_START + 100e-9 + 56e-9, 1.1))
     assert points[-1] == pytest.approx((bench.STAIR_START + 200e-9 + 56e-9, 1.2))
+
+
+# sample extraction from the block decks' waveforms
+
+EDGES = {"phi1": (54.75e-9, 1.06e-9), "phi2": (4.0e-9, 51.67e-9)}
+
+
+def phase(time, rise, fall, vdd=1.8, edge=0.2e-9):
+    points = []
+    for start in numpy.arange(-100e-9, time[-1] + 100e-9, 100e-9):
+        for instant, level in ((start + rise, 0.0), (start + fall + (100e-9 if fall < rise else 0), vdd)):
+            points += [(instant - edge / 2, level), (instant + edge / 2, vdd - level)]
+    points.sort()
+    return numpy.interp(time, [p[0] for p in points], [p[1] for p in points])
+
+
+def clocked_waves(stop=4.8e-6):
+    time = numpy.arange(0, stop, 0.05e-9)
+    return {"time": time, "v(vdd)": numpy.full(len(time), 1.8),
+            "v(phi1)": phase(time, *EDGES["phi1"]), "v(phi2)": phase(time, *EDGES["phi2"])}
+
+
+def test_phase_edges_are_read_within_the_period():
+    times = bench.phase_times(clocked_waves(2e-6))
+    assert times["clocks.phi1_rise_ns"] == pytest.approx(54.75, abs=1e-3)
+    assert times["clocks.phi1_fall_ns"] == pytest.approx(1.06, abs=1e-3)
+    assert times["clocks.phi2_rise_ns"] == pytest.approx(4.0, abs=1e-3)
+    assert times["clocks.phi2_fall_ns"] == pytest.approx(51.67, abs=1e-3)
+
+
+def test_stair_samples_take_input_track_and_read_at_their_instants():
+    waves = clocked_waves()
+    levels = bench.stair_levels(0.9, 1.4)
+    text = bench.staircase("hold1", levels, 55.75e-9)
+    values = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    waves["v(hold1)"] = numpy.interp(waves["time"], values[::2], values[1::2])
+    # an output that is 0.5 times the input, delayed by 10 ns, so the track and read instants show
+    waves["v(hold2)"] = 0.5 * numpy.interp(waves["time"] - 10e-9, waves["time"], waves["v(hold1)"])
+    samples = bench.stair_samples(waves, "v(hold1)", "v(hold2)", 55.75e-9, clocked=True)
+    assert samples["input"] == pytest.approx(levels, abs=1e-6)
+    assert samples["track"] == pytest.approx(0.5 * numpy.array(levels), abs=1e-6)
+    # the read comes after the next level has arrived
+    assert samples["held"][:-1] == pytest.approx(0.5 * numpy.array(levels[1:]), abs=1e-6)
+    assert samples["duration"] == pytest.approx(numpy.full(len(levels), 51.67e-9 - 2e-9 - 4.0e-9), abs=1e-12)
+
+
+def test_missing_or_garbled_deck_output_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vdd) v(phi1)\n0 1.8 0\n1e-9 1.8 x\n")
+    with pytest.raises(bench.BenchError):
+        bench.load(str(path), "v(vdd)", "v(phi1)")
+    path.write_text("time v(vdd)\n0 1.8\n1e-9 1.8\n")
+    with pytest.raises(bench.BenchError):
+        bench.load(str(path), "v(vdd)", "v(phi1)")
+    with pytest.raises(bench.BenchError):
+        bench.load(str(tmp_path / "absent.txt"), "v(vdd)")
+
+
+def test_failing_deck_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    deck = os.path.relpath(os.path.join(os.path.dirname(__file__), "cases", "broken_deck.sp"), bench.ROOT)
+    with pytest.raises(bench.BenchError):
+        bench.run_ngspice(str(tmp_path / "run"), deck, str(tmp_path / "header.spice"),
+                          str(tmp_path / "cells.spice"))
+
+
+def stage1_source(time):
+    # the stage-1 deck's source: its pwl, then the sine from 4.101 us, which gives 0.2 V before it starts
+    pwl = numpy.interp(time, [0, 0.5e-6, 3.7e-6, 3.76e-6, 3.761e-6, 3.86e-6, 3.861e-6, 3.96e-6, 3.961e-6,
+                              4.06e-6, 4.061e-6, 4.101e-6],
+                       [-0.01, -0.01, 0.41, 0.41, 0.1, 0.1, 0.3, 0.3, 0.1, 0.1, 0.4, 0.4])
+    sine = numpy.where(time < 4.101e-6, 0.2, 0.2 * numpy.cos(2 * math.pi * 2.34375e6 * (time - 4.101e-6)))
+    return pwl + sine
+
+
+def test_stage1_samples_take_source_slope_and_steps():
+    waves = clocked_waves(5.8e-6)
+    waves["v(source)"] = stage1_source(waves["time"])
+    # hold1 is the source delayed by 1 ns and lifted by 0.7 V
+    waves["v(hold1)"] = 0.7 + stage1_source(waves["time"] - 1e-9)
+    samples, tau = bench.stage1_samples(waves)
+    ramp, sine = samples["ramp"], samples["sine"]
+    assert len(ramp["source"]) == 31 and len(sine["source"]) == 15
+    assert ramp["source"][0] == pytest.approx(0.19 + 0.42 * 101.06 / 3200, abs=1e-6)
+    assert ramp["slope"][5] == pytest.approx(0.42 / 3.2e-6, rel=1e-3)
+    assert ramp["track"] - ramp["track_source"] == pytest.approx(numpy.full(31, 0.7 - 0.42 / 3.2e-6 * 1e-9),
+                                                                 abs=1e-6)
+    edges = 4.3e-6 + 1.06e-9 + 100e-9 * numpy.arange(15)
+    assert sine["source"] == pytest.approx(stage1_source(edges), abs=1e-5)
+    assert sine["slope"] == pytest.approx(
+        -0.2 * 2 * math.pi * 2.34375e6 * numpy.sin(2 * math.pi * 2.34375e6 * (edges - 4.101e-6)), rel=1e-3, abs=1e3)
+    # a 1 ns delay of a 1 ns edge covers 63% of the step 1.13 ns after the edge's middle
+    assert tau == pytest.approx(1.13e-9, abs=0.02e-9)
