@@ -28,6 +28,7 @@ LARGE_STEPS = ("low", "low", "high", "high", "low", "low", "high", "high", "low"
 RAMP_WINDOW = (0.55e-6, 3.7e-6)
 STAGE1_STEPS = (3.76e-6, 3.86e-6, 3.96e-6, 4.06e-6)
 SOURCE_EDGE = 1e-9
+STUCK_STEP = 1e-3
 SINE_WINDOW = (4.3e-6, 5.75e-6)
 STAIR_START = 0.4e-6
 
@@ -112,7 +113,8 @@ def stage1_samples(waves):
             "track": numpy.interp(edges - TRACK_BEFORE_EDGE, time, hold),
             "held": numpy.interp(reads, time, hold),
         }
-    taus = {"rise": [], "fall": []}
+    taus = []
+    windows = []
     for step in STAGE1_STEPS:
         start = step + SOURCE_EDGE / 2
         later = opens[opens > step]
@@ -120,12 +122,13 @@ def stage1_samples(waves):
             raise BenchError(f"stage 1: phi1 does not fall after the input step at {step:g} s")
         open_ = later[0]
         final = numpy.interp(open_ - TRACK_BEFORE_EDGE, time, hold)
-        direction = "rise" if numpy.interp(step + SOURCE_EDGE, time, source) > numpy.interp(step, time, source) \
-            else "fall"
-        taus[direction].append(stagefit.settling_tau(time, hold, start, final, open_))
-    if not (taus["rise"] and taus["fall"]):
-        raise BenchError("stage 1: the input steps do not go both ways")
-    return samples, 0.5 * (numpy.median(taus["rise"]) + numpy.median(taus["fall"]))
+        windows.append(open_ - start)
+        # a stage that does not follow a step at all gives no time constant from it
+        if abs(final - numpy.interp(start, time, hold)) >= STUCK_STEP:
+            taus.append(stagefit.settling_tau(time, hold, start, final, open_))
+    # with no step followed, the time constant is at least the track window, and is taken as that
+    tau = float(numpy.mean(taus)) if taus else max(windows)
+    return samples, tau, len(taus)
 
 
 def staircase(node, levels, phase_s, edge=1e-9):
@@ -190,7 +193,8 @@ def characterise(folder, header, netlist):
                              ["model/fixture.spice"]),
                  "v(vdd)", "v(phi1)", "v(phi2)", "v(source)", "v(hold1)")
     parameters.update(phase_times(waves))
-    samples, tau = stage1_samples(waves)
+    samples, tau, timed = stage1_samples(waves)
+    figures["stage1_steps_timed"] = timed
     stage1 = stagefit.fit_stage1(samples["ramp"], samples["sine"], tau)
     figures["stage1_residual_mv"] = 1e3 * numpy.max(numpy.abs(stage1["residual"]))
     parameters.update(stage_parameters("stage1", stage1))
@@ -349,7 +353,7 @@ def main():
 
     for name in ("agreement_mv", "inl_full_mv", "sfdr_db", "spur_harmonic", "inl_mv", "inl_transistor_mv",
                  "sfdr_transistor_db", "spur_harmonic_transistor", "stage1_residual_mv", "stage1_aperture_ns",
-                 "stage2_residual_mv", "output_residual_mv"):
+                 "stage1_steps_timed", "stage2_residual_mv", "output_residual_mv"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -202,7 +202,8 @@ def test_stage1_samples_take_source_slope_and_steps():
     waves["v(source)"] = stage1_source(waves["time"])
     # hold1 is the source delayed by 1 ns and lifted by 0.7 V
     waves["v(hold1)"] = 0.7 + stage1_source(waves["time"] - 1e-9)
-    samples, tau = bench.stage1_samples(waves)
+    samples, tau, timed = bench.stage1_samples(waves)
+    assert timed == 4
     ramp, sine = samples["ramp"], samples["sine"]
     assert len(ramp["source"]) == 31 and len(sine["source"]) == 15
     assert ramp["source"][0] == pytest.approx(0.19 + 0.42 * 101.06 / 3200, abs=1e-6)
@@ -215,3 +216,13 @@ def test_stage1_samples_take_source_slope_and_steps():
         -0.2 * 2 * math.pi * 2.34375e6 * numpy.sin(2 * math.pi * 2.34375e6 * (edges - 4.101e-6)), rel=1e-3, abs=1e3)
     # a 1 ns delay of a 1 ns edge covers 63% of the step 1.13 ns after the edge's middle
     assert tau == pytest.approx(1.13e-9, abs=0.02e-9)
+
+
+def test_stage1_that_follows_no_step_takes_the_track_window():
+    waves = clocked_waves(5.8e-6)
+    waves["v(source)"] = stage1_source(waves["time"])
+    waves["v(hold1)"] = numpy.where(waves["time"] < 3.7e-6, 0.7 + stage1_source(waves["time"] - 1e-9), 1.13)
+    samples, tau, timed = bench.stage1_samples(waves)
+    assert timed == 0
+    # from the middle of the step at 3.76 us to the fall of phi1 at 3.80106 us
+    assert tau == pytest.approx(3.80106e-6 - 3.7605e-6, abs=0.01e-9)
