@@ -11,7 +11,9 @@ The signal path is the two-stage cascaded source-follower track-and-hold (Kumar 
 Wireless Communication", section 3.5). The first stage holds while the second tracks, so the
 second stage always sees a constant input and settles monotonically. The published circuit ran
 at 1 GS/s into 10 pF. Here the bias currents are scaled to the rate, the hold capacitors are
-cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates.
+cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates. vetsample has no
+logic, so it has no RTL flow. The datasheet (doc/datasheet.md) is the reference manual for
+integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ```
             20 kOhm         stage 1                        stage 2                      output
@@ -23,20 +25,20 @@ cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates.
 
 ## Results
 
-The extracted figures come from the whole CI run of commit 630a9b9 (`bash .ci/run` in a fresh
-clone with an empty HOME, 728 s on 8 cores), which ran `signoff run` on every configuration in
-signoff/. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
-cell, and the noise and level benches the extractions of the blocks alone. The schematic figures
-come from `signoff sim` of each bench at each corner on the cells of commit 51b42f5, which have
-the same devices as this release. That run put back the output follower's estimated loads, so
-the schematic carried the estimated wire loads of stage 1, the output follower and the top level
-and the n-well estimates of SF1 and SF3. Only the three small wire loads of the bias block were
-already gone with its drawing. The noise figure is an estimate from .noise plus the kT/C of both
-hold capacitors. The linearity and sine figures are
-referred to the input (their deviation is divided by the fitted gain when that gain is below
-one), so they read directly against half an LSB of the input window.
+The extracted and model figures come from the whole CI run of commit 2e9d62e (`bash .ci/run` in
+a fresh clone with an empty HOME, @@TIME@@ s on 8 cores), which ran `signoff run` on every
+configuration in signoff/. Every bench that instantiates vetsample simulated the flat extraction
+of the drawn top cell, and the noise and level benches and the model bench's block simulations
+the extractions of the blocks alone. The schematic figures come from `signoff sim` of each bench
+at each corner on the cells of commit 51b42f5, which have the same devices as this release. That
+run put back the output follower's estimated loads, so the schematic carried the estimated wire
+loads of stage 1, the output follower and the top level and the n-well estimates of SF1 and SF3.
+Only the three small wire loads of the bias block were already gone with its drawing. The noise
+figure is an estimate from .noise plus the kT/C of both hold capacitors. The linearity, sine and
+model figures are referred to the input (their deviation is divided by the fitted gain when that
+gain is below one), so they read directly against half an LSB of the input window.
 
-| Row | Limit | Extracted, worst | Where | Extracted, range over corners | Schematic, worst | Status |
+| Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
 | power | at most 150 uW | 119.85 | tt | | 115.9 | met on the extraction |
 | linearity | at most 3 mV | 2.014 | ff_hot | 0.969 to 2.014 | 2.484 (ff_hot) | met on the extraction |
@@ -49,9 +51,9 @@ one), so they read directly against half an LSB of the input window.
 | output_high | at most 1.55 V | 1.491 | ss_cold | 0.707 to 1.491 | 1.491 | met on the extraction |
 | function_typical | at most 3.125 mV | 1.145 | tt | | 1.409 | met on the extraction |
 | function | at most 3.125 mV | 1.729 | ff_hot | 0.833 to 1.729 | 1.857 (ss_hot) | met on the extraction |
-| model_agreement | at most 0.5 mV | | | | | not measured: the model is not built |
-| linearity_model | at most 3 mV | | | | | not measured: the model is not built |
-| sfdr | at least 48 dB | | | | | not measured: the model is not built (stretch) |
+| model_agreement | at most 0.5 mV | 0.230 | ff_hot | 0.035 to 0.230 | | met, model against the extraction |
+| linearity_model | at most 3 mV | 2.240 | ff_hot | 0.957 to 2.240 | | met on the model |
+| sfdr | at least 48 dB | 45.03 | ff_hot | 45.03 to 47.93 | | missed on the model at every corner (stretch) |
 | powerdown_current | at most 100 nA | 1.708 | ff_hot | | 1.43 | met on the extraction (stretch) |
 | offset | no limit | 582.4 mV | tt | 171.7 to 935.5 | | measured on the extraction (stretch) |
 | gain | no limit | 0.736 V/V | tt | 0.674 to 0.776 | | measured on the extraction (stretch) |
@@ -76,6 +78,25 @@ highest output 1.518 V (sf_cold). The drawn-core configuration (signoff/vetsampl
 passed DRC and LVS on every block and on the top cell, caught the planted layout fault, and met
 its settling row on the top cell's extraction (1.592 mV at ss_cold). doc/crossings.md records
 the other crossings and the release from power-down at eight phases of clk.
+
+### Model
+
+The model bench fits the model at each corner from clocked simulations of the extracted blocks,
+runs the whole circuit's 64-sample ramp and a 64-sample 2.34 MHz sine on the top cell's
+extraction, and runs the model's own ramps and sine. In the same run it gave:
+
+| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
+|---|---|---|---|---|---|
+| tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
+| ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
+| ss_hot | 0.062 | 1.698 | 1.712 | 46.43 | 46.51 |
+| ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
+
+The second harmonic is the largest spur of both at every corner. The sfdr row is a stretch row
+and gates nothing. It is missed because the static bow of the transfer (1 to 2.2 mV from its
+endpoint line) gives a second harmonic of about half that size, and the level-dependent
+sampling instant of stage 1 and stage 2's large steps add to it. The planted fault
+stage1_nfet_only (TG1 without its pfet) @@FAULT@@.
 
 ### Offset sigma by device group
 
@@ -152,7 +173,8 @@ nets that the benches probe (hold1, hold2, the four phases and the three bias li
 ## Building and checking
 
 The project needs the `signoff` command installed on this machine, together with ngspice, Magic,
-Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off of this
+Netgen, KLayout, Icarus Verilog (iverilog and vvp, which .ci/run installs from Debian when they
+are missing) and the sky130A PDK under `$PDK_ROOT`. `signoff` is the sign-off of this
 project: its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that fails is listed in signoff/pending with its reason.
 
@@ -163,13 +185,14 @@ that everything that fails is listed in signoff/pending with its reason.
 | `bash .ci/run` | installs what the checks use and runs `make test` |
 | `make gds` | draws the blocks and the top cell into build/gds |
 | `make picture` | writes doc/layout.png from the drawn top cell |
+| `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml |
 | `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
 | `make releases` | releases the whole circuit from power-down at eight phases of clk at tt and ss_cold |
 | `make offset-split` | the unit mismatch sigmas and the offset sensitivity of each device group |
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/vetsample.toml | models | every row of the specification on the extraction at the four locked corners, the project's clock and bias line rows, and the two circuit faults |
+| signoff/vetsample.toml | models | every row of the specification on the extraction and the model at the four locked corners, the project's clock and bias line rows, and the three circuit faults |
 | signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, settling on the top cell's extraction, and the layout fault |
 | signoff/vetsample_crossings.toml | models | the rows that missed at sf_cold and fs_hot before they were mended |
 
@@ -181,7 +204,8 @@ While designing, one bench is run at one corner with
 | cells | one block a file, and the top level |
 | layout | the layout script, the script that printed its clock track table, and the picture script |
 | benches | ngspice decks, one a row group, the clocked fixture (harness.spice) and the tracking fixture (track.spice) |
-| tools | tools/sampled.py, the sample, ramp, sine, settling, line, offset and power-up figures |
-| tests | tests of tools/sampled.py, of the bench shadow sizes and of the layout table, their cases, and the planted faults |
+| model | the real-number model (vetsample.sv), its testbench, the model bench (bench.py) and its block and whole-circuit decks |
+| tools | tools/sampled.py, the sample, ramp, sine, settling, line, offset and power-up figures, and tools/stagefit.py, the model's fits and figures |
+| tests | tests of the two tools, of the model and its bench, of the bench shadow sizes and of the layout table, their cases, and the planted faults |
 | signoff | the configurations, the copy of the locked limits, the shared bench list, the crossing and analysis configurations, and the pending list |
-| doc | design review, design failure notes, crossings record, layout picture |
+| doc | datasheet with its plots and the script that draws them, design review, design failure notes, crossings record, layout picture |

@@ -1,0 +1,264 @@
+# vetsample track-and-hold
+
+vetsample is a single-ended track-and-hold for the windowed flash error ADC in the digital buck
+controller of a SKY130 power-management chip. It samples a 0.2 to 0.6 V input, fed through the
+controller's 20 kOhm output divider, at 10 MS/s, and holds each sample for a 0.5 pF comparator
+array. It draws 120 uW from a 1.8 V supply at 27 C, reference branch included. Offset and gain
+are removed by the controller's reference trim, so the circuit is specified for what trim cannot
+remove: nonlinearity, settling, noise, mismatch spread and recovery from power-down. The held
+output stays within half an LSB of a 6-bit, 400 mV window (3.125 mV) of an endpoint line at
+every corner.
+
+The signal path is the two-stage cascaded source-follower track-and-hold (Kumar and Kumar,
+"Optimization Techniques for Source Follower Based Track-and-Hold Circuit for High Speed Wireless
+Communication", section 3.5). A small first stage runs on the inverted clock and holds while the
+second stage tracks it, so the second stage always sees a constant input and settles
+monotonically. vetsample contains no logic, so it has no RTL, no synthesis and no logic model.
+
+## Block diagram
+
+```
+            20 kOhm         stage 1                        stage 2                      output
+  source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
+                               | vbp1              phi1  | C1    | vbn2  phi2  | C2      | vbp3
+  iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
+  clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
+```
+
+| Block | Contents |
+|---|---|
+| vetsample_bias | nfet reference diode for iref, 1:4 mirror into an 8 uA pfet diode, three bias lines (vbp1, vbn2, vbp3), each through a wide filter switch onto its capacitor, parked at its rail while en is low |
+| vetsample_stage1 | pfet follower SF1 (W 120 L 0.18) at 32 uA in its own n-well tied to its source, transmission gate TG1 (nfet W 3, pfet W 8), C1 of two 38 fF units |
+| vetsample_stage2 | nfet follower SF2 (W 40 L 0.5) in weak inversion, 8 uA sink in four units, transmission gate TG2 (nfet W 1, pfet W 0.5), C2 of eight 38 fF units |
+| vetsample_output | pfet follower SF3 (W 240 L 0.15) at 12 uA in its own n-well tied to vout |
+| vetsample_clocks | en gate, non-overlapping latch, phi1, phi1_b, phi2 and phi2_b through equal numbers of stages |
+
+## Changes from the published design
+
+The published circuit sampled at 1 GS/s into 10 pF in a 0.18 um process for tens of milliwatts.
+vetsample keeps its structure and changes the following.
+
+| Item | Published | vetsample | Reason |
+|---|---|---|---|
+| Bias currents | milliamperes, set by slewing 10 pF in 0.5 ns | 32 uA (SF1), 8 uA (SF2 sink), 12 uA (SF3), 2 uA reference | scaled to the 10 MS/s rate; SF1's current is set by the tracking delay at the sampling edge, the sink by the falling step that stage 2 must finish inside phi2, SF3 by the rising slew of vout into 0.5 pF |
+| Hold capacitors | sized by the load | C1 76 fF and C2 304 fF on cap_mim_m3_1, in unit arrays inside dummy rings | sized by kT/C within the noise row; the comparator load is driven by SF3 rather than by C2 |
+| Switches | single MOS switches | transmission gates | hold1 sits at 0.9 to 1.5 V, where an nfet switch alone stops conducting (the planted fault stage1_nfet_only shows the result) |
+
+SF1 and SF3 sit in n-wells of their own tied to their sources, so the pfet followers have no
+body effect. SF2 is wide and long and runs in weak inversion, so that its Vgs falls with
+temperature and the level window closes at ss_cold and at ff_hot.
+
+The corners and the layout forced these further changes, each recorded with its cause in the
+design failure notes:
+- the corner ss_hot (ss, 1.71 V, 105 C) was added, where the pfet followers are slowest;
+- SF1 moved to L 0.18 to keep the top of the level window open at sf_cold;
+- the bias lines pass wide filter switches, so that they recover from the kick of a full-scale
+  step within a few nanoseconds;
+- hold2 runs between vss guards from TG2 through C2 to the SF3 gate, and the clock phases run in
+  a channel behind a vss shield, because charge coupled onto a floating hold node is an error that
+  trim cannot remove.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 105 C |
+| vin | input | 0.2 to 0.6 V through a 20 kOhm divider |
+| clk | input | 10 MHz, 50% duty, 1.8 V CMOS, 1 ns edges |
+| en | input | high to operate, low for power-down; may rise at any phase of clk |
+| iref | input | 2 uA from vdd into the pin, switched off upstream while en is low |
+| vout | output | held sample into 0.5 pF, 0.44 to 1.49 V over the corners |
+
+## Operation and timing
+
+The sampling instant is the falling edge of phi1, just after the rising edge of clk. While clk is
+high, stage 1 holds on C1 and stage 2 tracks it onto C2. While clk is low, stage 2 holds, the
+output follower presents C2 to the comparators, and stage 1 tracks the next input. The
+comparators must read vout 40 ns after phi2 falls, which is about 92 ns after the rising edge of
+clk that took the sample. A sample is therefore read one clock period after it is taken.
+
+The phase edges below are the clock generator's, at half the supply, on its extraction. The
+model bench measures them at each corner (times after the rising edge of clk, in ns).
+
+| Corner | phi1 falls (sample) | phi2 rises | phi2 falls | phi1 rises | read |
+|---|---|---|---|---|---|
+| tt | 1.06 | 4.01 | 51.67 | 54.75 | 91.67 |
+| ss_cold | 1.35 | 4.73 | 52.21 | 55.74 | 92.21 |
+| ss_hot | 1.24 | 5.70 | 51.92 | 56.58 | 91.92 |
+| ff_hot | 0.90 | 3.73 | 51.38 | 54.32 | 91.38 |
+
+The least gap between the phases is 2.84 ns (ff_hot) and the largest delay between a phase and
+its complement is 0.072 ns (ss_cold).
+
+The held sample lags the phi1 edge by less than a nanosecond. The model bench fits this as a
+track time constant of stage 1 and an aperture, the time after phi1 falls at which TG1 opens,
+which grows with the level because the pfet of TG1 holds on until phi1_b is nearly at vdd.
+
+## Power-down and recovery
+
+With en low, both phases are held low, so both switches are open, the bias lines are parked at
+their rails and the circuit draws leakage only. The controller switches the reference off
+upstream of iref with the same en. The clock may keep running. en may rise at any phase of clk:
+the clock generator bench releases it at eight phases and the least non-overlap gap after a
+release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 2e-5 mV of the
+same sample of a run that never entered power-down, at every corner.
+
+## Electrical characteristics
+
+Every figure comes from the whole CI run of commit 2e9d62e (`bash .ci/run` in a fresh clone with an empty HOME), which ran
+`signoff run` on every configuration. "Extraction" means the flat extraction (capacitance only)
+of the drawn top cell in every bench that instantiates vetsample, and the extractions of the
+blocks alone in the noise bench and in the model bench's block simulations. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot (ss, 1.71 V, 105 C, passives
+high) and ff_hot (ff, 1.89 V, 105 C, passives low). Linearity, sine and model errors are referred
+to the input: the deviation is divided by the chain gain, which is below one.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|
+| power (uW) | at most 150 | 119.85 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
+| linearity (mV) | at most 3 | 1.412 | 0.969 | 1.712 | 2.014 | extraction, 64-sample ramp |
+| settling (mV) | at most 3 | 0.942 | 1.592 | 1.187 | 1.169 | extraction, 40 ns into hold, 0.5 pF |
+| noise (uV rms) | at most 600 | 395.0 (27 C), 443.9 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
+| offset_sigma (mV) | at most 4 | 3.329 | | | | extraction, 30 fixed-seed mismatch samples |
+| powerup (mV) | at most 3 | 9.0e-7 | 5.1e-8 | 4.3e-6 | 1.7e-5 | extraction, first sample 1 us after en rises |
+| saturation_margin (mV) | at least 50 | 245.4 | 105.8 | 160.2 | 105.9 | extraction, shadow devices |
+| output_low (V) | at least 0.3 | 0.835 | 1.180 | 0.645 | 0.437 | extraction, 0.2 V in |
+| output_high (V) | at most 1.55 | 1.130 | 1.491 | 0.948 | 0.707 | extraction, 0.6 V in |
+| function_typical (mV) | at most 3.125 | 1.145 | | | | extraction, 64 samples of a 1.1 MHz sine |
+| function (mV) | at most 3.125 | 1.145 | 0.833 | 1.349 | 1.729 | extraction, as function_typical |
+| model_agreement (mV) | at most 0.5 | 0.035 | 0.130 | 0.062 | 0.230 | model against the extraction, 64-sample ramp |
+| linearity_model (mV) | at most 3 | 1.405 | 0.957 | 1.698 | 2.240 | model, 1024-sample ramp |
+| sfdr (dB), stretch | at least 48 | 47.93 | 47.38 | 46.43 | 45.03 | model, 1024 samples at 2.393 MHz, 400 mVpp |
+| powerdown_current (nA), stretch | at most 100 | | | | 1.708 | extraction, en low, clock running |
+| line_excursion (mV), own row | at most 8 | 3.909 | 3.464 | 4.696 | 5.405 | extraction, settle bench |
+| phase_gap (ns), own row | at least 0.5 | 2.962 | 3.423 | 4.493 | 2.836 | extraction of the clock generator |
+| phase_gap_release (ns), own row | at least 0.5 | 2.810 | 3.251 | 4.097 | 2.687 | extraction of the clock generator |
+| phase_skew (ns), own row | at most 0.1 | 0.044 | 0.072 | 0.072 | 0.031 | extraction of the clock generator |
+
+Every binding row is met at every corner. The stretch row sfdr is missed at every corner by the
+model, and by the transistors at three of the four (see the model section). The configuration
+signoff/vetsample.toml ended SIGNOFF @@VERDICT@@ in that run.
+
+![Endpoint error of the 64-sample ramp at each corner, extraction](inl.png)
+
+![A full-scale step made halfway through a stage-2 hold at ss_cold, extraction: the read in whose hold the step falls does not move, and the next read has arrived](settling.png)
+
+## Offset and gain
+
+The ramp bench fits the endpoint line of 64 samples from 0.2 to 0.6 V. The offset is that line's
+output at 0.4 V less 0.4 V. Both are removed by the controller's reference trim, whose gain range
+is 0.6 to 1.2.
+
+| Corner | Offset (mV) | Gain (V/V) |
+|---|---|---|
+| tt | 582.4 | 0.736 |
+| ss_cold | 935.5 | 0.776 |
+| ss_hot | 396.3 | 0.759 |
+| ff_hot | 171.7 | 0.674 |
+
+These come from the ramp bench on the extraction in the whole CI run of commit 2e9d62e.
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient run. The
+noise figure is therefore an estimate: the .noise of the signal blocks held in track at DC from
+vin to vout, integrated and referred to the input, plus the kT/C of C1 and of C2 referred to the
+input. It reads 395.0 uV at tt and 27 C and 443.9 uV at tt and 105 C on the extraction, against the
+limit of 600 uV.
+
+## Real-number model
+
+model/vetsample.sv is a real-number SystemVerilog model of stage 1, stage 2 and the output
+follower that runs under Icarus Verilog with real variables only. Each stage tracks its input
+through a cubic transfer with a first-order approach, and takes a hold step that depends on its
+level as its switch opens. Stage 1 tracks with one time constant and opens an aperture time after
+phi1 falls. Stage 2 approaches with a rising and a falling time constant, gains a share of the
+step it has just taken as it opens, and in hold passes a share of each change of hold1 through
+its open switch. The output follower approaches its transfer with a rising and a falling time
+constant. Every coefficient is read from a parameter file.
+
+The model bench (`signoff sim signoff/vetsample.toml model`) fits those parameters at the corner
+it is given from clocked simulations of the extracted blocks: stage 1 loaded by stage 2 on a slow
+ramp, four input steps and a 2.34 MHz sine; stage 2 loaded by the output follower on a stair of
+hold1 levels and full-scale steps; and the output follower into 0.5 pF on a stair of hold2
+levels. In the same command it runs the whole circuit's 64-sample ramp and a 64-sample 2.34 MHz
+sine on the top cell's extraction, and the model's own ramps and sine.
+
+| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, 64 samples (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
+|---|---|---|---|---|---|
+| tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
+| ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
+| ss_hot | 0.062 | 1.698 | 1.712 | 46.43 | 46.51 |
+| ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
+
+The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
+64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
+corner. All figures are from the whole CI run of commit 2e9d62e.
+
+![Spectrum of the model's 1024 held samples at tt](spectrum.png)
+
+| Fitted at | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| stage-1 time constant (ns) | 1.86 | 1.80 | 2.15 | 1.83 |
+| stage-1 aperture at mid-level (ns) | 1.73 | 1.65 | 1.64 | 1.84 |
+| stage-1 aperture slope (ns/V) | 1.26 | 0.91 | 1.54 | 0.19 |
+| stage-2 time constant, rise and fall (ns) | 6.17, 6.62 | 3.29, 6.37 | 5.37, 6.39 | 6.69, 7.34 |
+| stage-2 feedthrough of hold1 in hold | 0.0027 | 0.0023 | 0.0022 | 0.0036 |
+| output time constant, rise and fall (ns) | 9.52, 9.15 | 9.13, 7.36 | 11.16, 10.81 | 11.01, 10.75 |
+
+The planted fault stage1_nfet_only leaves TG1 without its pfet in the schematic and the layout.
+The model bench then fits the stage-1 transfer that the nfet alone leaves, and the model's
+1024-sample ramp reads @@FAULT@@.
+
+## Crossings
+
+The locked corners do not cover every combination of the specification's ranges. `make
+crossings` ran the whole circuit and the blocks at six more corners (sf_cold, fs_hot, ff at 1.71
+V and 105 C, tt at 1.71 V and -40 C, ss_cold with the passives low, ff_hot with the passives
+high) on the extraction of commit 82331eb, and every row was met. The least margin is the stage-2
+sink's saturation margin at fs_hot, 58.5 mV against 50 mV, where the fast pfet followers put
+hold2 lowest and the slow nfet needs the most Vdsat. sf_cold and fs_hot, where rows missed before
+the first stage and the bias lines were mended, stay in CI as the crossing configuration, which met all four rows in the same run: sine 1.500 mV
+(fs_hot), settling 1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and highest output
+1.518 V (sf_cold).
+
+## Layout
+
+layout/core.py draws the whole core from the PDK's rules. The top cell is 165.6 by 62.6 um
+(10360 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
+the output follower to vout. The bias block lies below the signal path and the clock generator
+above stage 1, with its four phases in a channel behind a vss shield.
+
+![Top cell](layout.png)
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| vetsample_stage1 | 69.2 x 25.0 | 1730 |
+| vetsample_stage2 | 63.0 x 25.0 | 1575 |
+| vetsample_output | 25.1 x 25.0 | 626 |
+| vetsample_bias | 57.8 x 20.6 | 1188 |
+| vetsample_clocks | 60.8 x 8.7 | 526 |
+| vetsample | 165.6 x 62.6 | 10360 |
+
+Each hold capacitor is an array of cap_mim_m3_1 units inside a ring of dummy units with both
+plates on vss. The followers and the current sources have dummy fingers at both ends and one
+gate orientation, and every dummy of a follower has its gate on the follower's own source net.
+DRC and LVS pass on every block and on the top cell (signoff/vetsample_core.toml).
+
+## Known limits
+
+- The second harmonic limits the SFDR at 2.4 MHz to 45 to 48 dB on the model and 45.6 to 49.3 dB
+  on the transistors, short of the 48 dB stretch row at most corners. Most of it is the static
+  bow of the transfer, whose endpoint error of 1 to 2.2 mV (mostly the curvature of SF2 in weak
+  inversion) gives a second harmonic of half that size. The rest comes from the sampling instant
+  of stage 1, which moves with the level, and from stage 2's large steps.
+- Offset (172 to 935 mV) and gain (0.674 to 0.776) move widely with the corner. The controller's
+  trim removes them, and the gain stays inside its 0.6 to 1.2 range.
+- The noise figure is an estimate, because ngspice has no periodic noise analysis.
+- The extraction is of capacitance only. Wire resistance is not simulated.
+- The crossings beyond the four locked corners were run once, not in CI, except sf_cold and
+  fs_hot. The least margin found is the stage-2 sink's 58.5 mV at fs_hot.
+- The model is fitted only at the four locked corners, covers inputs from 0.19 to 0.61 V, and
+  holds no mismatch, noise, power-down or recovery. Its stage-1 fit lumps the 20 kOhm source
+  into the time constant and the aperture, and leaves up to 0.7 mV (ff_hot) of residual on the
+  fast sine that it is fitted to.
