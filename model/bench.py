@@ -302,14 +302,12 @@ def model_runs(folder, parameters):
     return results
 
 
-def transistor_runs(folder, header, netlist, results):
+def transistor_run(folder, header, netlist, name, results):
     try:
-        for name in ("chain_ramp", "chain_sine"):
-            path = run_ngspice(os.path.join(folder, name), f"model/{name}.sp", header, netlist,
-                               ["benches/harness.spice"])
-            results[name] = chain_samples(path)
+        path = run_ngspice(os.path.join(folder, name), f"model/{name}.sp", header, netlist, ["benches/harness.spice"])
+        results[name] = chain_samples(path)
     except BenchError as error:
-        results["error"] = error
+        results[name] = error
 
 
 def main():
@@ -320,21 +318,25 @@ def main():
         print("error: model: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 1
 
-    # the whole circuit runs beside the block characterisation
+    # the whole circuit's ramp and sine run beside the block characterisation
     chain = {}
-    worker = threading.Thread(target=transistor_runs, args=(folder, header, netlist, chain))
-    worker.start()
+    workers = [threading.Thread(target=transistor_run, args=(folder, header, netlist, name, chain))
+               for name in ("chain_ramp", "chain_sine")]
+    for worker in workers:
+        worker.start()
     try:
         parameters, figures = characterise(folder, header, netlist)
         model = model_runs(folder, parameters)
     except (BenchError, FitError, sampled.SampleError) as error:
-        worker.join()
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    worker.join()
-    if "error" in chain:
-        print(f"error: model: {chain['error']}", file=sys.stderr)
-        return 1
+    finally:
+        for worker in workers:
+            worker.join()
+    for result in chain.values():
+        if isinstance(result, BenchError):
+            print(f"error: model: {result}", file=sys.stderr)
+            return 1
 
     try:
         figures["agreement_mv"] = stagefit.agreement_mv(*model["ramp"], *chain["chain_ramp"])

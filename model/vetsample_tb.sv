@@ -4,7 +4,7 @@ module vetsample_tb;
   import vetsample_parameters::*;
 
   localparam real PERIOD_NS = 100.0;
-  localparam real STEP_NS = 0.1;
+  localparam real STEP_NS = 0.2;
   localparam real PI = 3.14159265358979;
 
   logic tick = 1'b0;

@@ -40,9 +40,9 @@ vetsample keeps its structure and changes the following.
 
 | Item | Published | vetsample | Reason |
 |---|---|---|---|
-| Bias currents | milliamperes, set by slewing 10 pF in 0.5 ns | 32 uA (SF1), 8 uA (SF2 sink), 12 uA (SF3), 2 uA reference | scaled to the 10 MS/s rate; SF1's current is set by the tracking delay at the sampling edge, the sink by the falling step that stage 2 must finish inside phi2, SF3 by the rising slew of vout into 0.5 pF |
+| Bias currents | set for 1 GS/s into 10 pF, for tens of milliwatts | 32 uA (SF1), 8 uA (SF2 sink), 12 uA (SF3), 2 uA reference | scaled to the 10 MS/s rate; SF1's current is set by the tracking delay at the sampling edge, the sink by the falling step that stage 2 must finish inside phi2, SF3 by the rising slew of vout into 0.5 pF |
 | Hold capacitors | sized by the load | C1 76 fF and C2 304 fF on cap_mim_m3_1, in unit arrays inside dummy rings | sized by kT/C within the noise row; the comparator load is driven by SF3 rather than by C2 |
-| Switches | single MOS switches | transmission gates | hold1 sits at 0.9 to 1.5 V, where an nfet switch alone stops conducting (the planted fault stage1_nfet_only shows the result) |
+| Switches | single MOS switches (Msw0 and Msw1 in its Figure 19) | transmission gates | hold1 sits at 0.9 to 1.5 V, where an nfet switch alone stops conducting (the planted fault stage1_nfet_only shows the result) |
 
 SF1 and SF3 sit in n-wells of their own tied to their sources, so the pfet followers have no
 body effect. SF2 is wide and long and runs in weak inversion, so that its Vgs falls with
@@ -91,8 +91,9 @@ The least gap between the phases is 2.84 ns (ff_hot) and the largest delay betwe
 its complement is 0.072 ns (ss_cold).
 
 The held sample lags the phi1 edge by less than a nanosecond. The model bench fits this as a
-track time constant of stage 1 and an aperture, the time after phi1 falls at which TG1 opens,
-which grows with the level because the pfet of TG1 holds on until phi1_b is nearly at vdd.
+track time constant of stage 1 and an aperture, the time after phi1 falls at which TG1 opens.
+The aperture grows with the level at every corner, as expected of a pfet switch that conducts
+until phi1_b is nearly at vdd when hold1 is high.
 
 ## Power-down and recovery
 

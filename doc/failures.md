@@ -143,3 +143,14 @@ in the transistors that a first-order approach with those constants does not hav
 constants are now the ones that leave the measured residual at the end of track (stage 2) or at
 the read (output follower). With them the model's SFDR at tt read 47.94 dB against 47.95 dB for
 the transistors' 64-sample sine, where the first model read 44.36 dB.
+
+## Model bench stopped by the planted fault at ss_cold
+
+The first whole CI run with the model (commit dbcc5e9) did not catch stage1_nfet_only. With TG1
+left without its pfet, hold1 sat at 1.13 V at ss_cold through all four of stage 1's input steps
+and moved by 0.9 mV, too little to time, so the bench stopped without figures at that corner and
+the fault's run was undecided. A step that moves hold1 by less than 1 mV now gives no time
+constant, and a stage that follows none of its steps takes the track window as its time constant,
+which is the least that such a stage can have. The bench prints how many steps it timed
+(stage1_steps_timed). With the fault, ss_cold then read an INL of 68 mV on the model's ramp
+(model bench at ss_cold in a working copy).
