@@ -25,11 +25,12 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit 2e9d62e (`bash .ci/run` in
-a fresh clone with an empty HOME, @@TIME@@ s on 8 cores), which ran `signoff run` on every
-configuration in signoff/. Every bench that instantiates vetsample simulated the flat extraction
-of the drawn top cell, and the noise and level benches and the model bench's block simulations
-the extractions of the blocks alone. The schematic figures come from `signoff sim` of each bench
+The extracted and model figures come from the whole CI run of commit 9eb874f (`bash .ci/run` in
+a fresh clone with an empty HOME, 1303 s on 8 cores), which ran `signoff run` on every
+configuration in signoff/. All three configurations ended SIGNOFF PASS with an empty pending
+list. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
+cell, and the noise bench and the model bench's block simulations the extractions of the blocks
+alone. The levels bench, which no row uses, was not run. The schematic figures come from `signoff sim` of each bench
 at each corner on the cells of commit 51b42f5, which have the same devices as this release. That
 run put back the output follower's estimated loads, so the schematic carried the estimated wire
 loads of stage 1, the output follower and the top level and the n-well estimates of SF1 and SF3.
@@ -89,14 +90,16 @@ extraction, and runs the model's own ramps and sine. In the same run it gave:
 |---|---|---|---|---|---|
 | tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
 | ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
-| ss_hot | 0.062 | 1.698 | 1.712 | 46.43 | 46.51 |
+| ss_hot | 0.060 | 1.698 | 1.712 | 46.43 | 46.51 |
 | ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
 
 The second harmonic is the largest spur of both at every corner. The sfdr row is a stretch row
 and gates nothing. It is missed because the static bow of the transfer (1 to 2.2 mV from its
 endpoint line) gives a second harmonic of about half that size, and the level-dependent
 sampling instant of stage 1 and stage 2's large steps add to it. The planted fault
-stage1_nfet_only (TG1 without its pfet) @@FAULT@@.
+stage1_nfet_only (TG1 without its pfet) moved the model's INL to 78.3 mV at tt, 66.2 mV at
+ss_cold and 43.1 mV at ss_hot in the same run, so it is caught with the other three planted
+faults.
 
 ### Offset sigma by device group
 

@@ -106,8 +106,8 @@ same sample of a run that never entered power-down, at every corner.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run of commit 2e9d62e (`bash .ci/run` in a fresh clone with an empty HOME), which ran
-`signoff run` on every configuration. "Extraction" means the flat extraction (capacitance only)
+Every figure comes from the whole CI run of commit 9eb874f (`bash .ci/run` in a fresh clone with
+an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat extraction (capacitance only)
 of the drawn top cell in every bench that instantiates vetsample, and the extractions of the
 blocks alone in the noise bench and in the model bench's block simulations. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot (ss, 1.71 V, 105 C, passives
@@ -127,7 +127,7 @@ to the input: the deviation is divided by the chain gain, which is below one.
 | output_high (V) | at most 1.55 | 1.130 | 1.491 | 0.948 | 0.707 | extraction, 0.6 V in |
 | function_typical (mV) | at most 3.125 | 1.145 | | | | extraction, 64 samples of a 1.1 MHz sine |
 | function (mV) | at most 3.125 | 1.145 | 0.833 | 1.349 | 1.729 | extraction, as function_typical |
-| model_agreement (mV) | at most 0.5 | 0.035 | 0.130 | 0.062 | 0.230 | model against the extraction, 64-sample ramp |
+| model_agreement (mV) | at most 0.5 | 0.035 | 0.130 | 0.060 | 0.230 | model against the extraction, 64-sample ramp |
 | linearity_model (mV) | at most 3 | 1.405 | 0.957 | 1.698 | 2.240 | model, 1024-sample ramp |
 | sfdr (dB), stretch | at least 48 | 47.93 | 47.38 | 46.43 | 45.03 | model, 1024 samples at 2.393 MHz, 400 mVpp |
 | powerdown_current (nA), stretch | at most 100 | | | | 1.708 | extraction, en low, clock running |
@@ -138,7 +138,8 @@ to the input: the deviation is divided by the chain gain, which is below one.
 
 Every binding row is met at every corner. The stretch row sfdr is missed at every corner by the
 model, and by the transistors at three of the four (see the model section). The configuration
-signoff/vetsample.toml ended SIGNOFF @@VERDICT@@ in that run.
+signoff/vetsample.toml ended SIGNOFF PASS in that run, as did the drawn-core and crossing
+configurations.
 
 ![Endpoint error of the 64-sample ramp at each corner, extraction](inl.png)
 
@@ -157,7 +158,7 @@ is 0.6 to 1.2.
 | ss_hot | 396.3 | 0.759 |
 | ff_hot | 171.7 | 0.674 |
 
-These come from the ramp bench on the extraction in the whole CI run of commit 2e9d62e.
+These come from the ramp bench on the extraction in the whole CI run of commit 9eb874f.
 
 ## Noise
 
@@ -189,12 +190,12 @@ sine on the top cell's extraction, and the model's own ramps and sine.
 |---|---|---|---|---|---|
 | tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
 | ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
-| ss_hot | 0.062 | 1.698 | 1.712 | 46.43 | 46.51 |
+| ss_hot | 0.060 | 1.698 | 1.712 | 46.43 | 46.51 |
 | ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
 
 The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
 64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
-corner. All figures are from the whole CI run of commit 2e9d62e.
+corner. All figures are from the whole CI run of commit 9eb874f.
 
 ![Spectrum of the model's 1024 held samples at tt](spectrum.png)
 
@@ -208,8 +209,10 @@ corner. All figures are from the whole CI run of commit 2e9d62e.
 | output time constant, rise and fall (ns) | 9.52, 9.15 | 9.13, 7.36 | 11.16, 10.81 | 11.01, 10.75 |
 
 The planted fault stage1_nfet_only leaves TG1 without its pfet in the schematic and the layout.
-The model bench then fits the stage-1 transfer that the nfet alone leaves, and the model's
-1024-sample ramp reads @@FAULT@@.
+The model bench then fits the stage-1 transfer that the nfet alone leaves, and in the same run
+the model's 1024-sample ramp read an INL of 78.3 mV at tt, 66.2 mV at ss_cold and 43.1 mV at
+ss_hot, against the 3 mV limit, so the fault is caught. At ff_hot, where hold1 sits lowest, the
+nfet alone carries it and the model read 1.67 mV.
 
 ## Crossings
 
@@ -219,9 +222,9 @@ V and 105 C, tt at 1.71 V and -40 C, ss_cold with the passives low, ff_hot with 
 high) on the extraction of commit 82331eb, and every row was met. The least margin is the stage-2
 sink's saturation margin at fs_hot, 58.5 mV against 50 mV, where the fast pfet followers put
 hold2 lowest and the slow nfet needs the most Vdsat. sf_cold and fs_hot, where rows missed before
-the first stage and the bias lines were mended, stay in CI as the crossing configuration, which met all four rows in the same run: sine 1.500 mV
-(fs_hot), settling 1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and highest output
-1.518 V (sf_cold).
+the first stage and the bias lines were mended, stay in CI as the crossing configuration. In the
+run named above it met all four of its rows on the extraction: sine 1.500 mV (fs_hot), settling
+1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and highest output 1.518 V (sf_cold).
 
 ## Layout
 
