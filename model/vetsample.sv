@@ -89,10 +89,9 @@ module vetsample_stage1_model (
 endmodule
 
 
-// nfet follower, transmission gate and C2: tracks while phi2 is high. As the switch
-// opens, hold2 gains a share of the step it has just taken, which a slewing follower
-// and the output follower's kickback leave; in hold, a share of each change of hold1
-// couples through the open switch.
+// nfet follower, transmission gate and C2: tracks while phi2 is high
+// as the switch opens, hold2 gains a share of the step it has just taken (slewing, output kickback)
+// in hold, a share of each change of hold1 couples through the open switch
 module vetsample_stage2_model (
   input logic tick,
   input logic phi2,
