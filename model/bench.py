@@ -28,7 +28,6 @@ LARGE_STEPS = ("low", "low", "high", "high", "low", "low", "high", "high", "low"
 RAMP_WINDOW = (0.55e-6, 3.7e-6)
 STAGE1_STEPS = (3.76e-6, 3.86e-6, 3.96e-6, 4.06e-6)
 SOURCE_EDGE = 1e-9
-STUCK_STEP = 1e-3
 SINE_WINDOW = (4.3e-6, 5.75e-6)
 STAIR_START = 0.4e-6
 
@@ -124,7 +123,7 @@ def stage1_samples(waves):
         final = numpy.interp(open_ - TRACK_BEFORE_EDGE, time, hold)
         windows.append(open_ - start)
         # a stage that does not follow a step at all gives no time constant from it
-        if abs(final - numpy.interp(start, time, hold)) >= STUCK_STEP:
+        if abs(final - numpy.interp(start, time, hold)) >= stagefit.LEAST_STEP_V:
             taus.append(stagefit.settling_tau(time, hold, start, final, open_))
     # with no step followed, the time constant is at least the track window, and is taken as that
     tau = float(numpy.mean(taus)) if taus else max(windows)
@@ -341,7 +340,6 @@ def main():
     try:
         figures["agreement_mv"] = stagefit.agreement_mv(*model["ramp"], *chain["chain_ramp"])
         figures["inl_mv"] = sampled.endpoint_figures(*model["ramp"])["inl_mv"]
-        figures["inl_transistor_mv"] = sampled.endpoint_figures(*chain["chain_ramp"])["inl_mv"]
         figures["inl_full_mv"] = sampled.endpoint_figures(*model["ramp_full"])["inl_mv"]
         spectrum = stagefit.spectrum_figures(model["sine_full"][1], FULL_SINE_CYCLES)
         transistor_spectrum = stagefit.spectrum_figures(chain["chain_sine"][1], CHAIN_SINE_CYCLES)
@@ -353,7 +351,7 @@ def main():
     figures["sfdr_transistor_db"] = transistor_spectrum["sfdr_db"]
     figures["spur_harmonic_transistor"] = transistor_spectrum["spur_harmonic"]
 
-    for name in ("agreement_mv", "inl_full_mv", "sfdr_db", "spur_harmonic", "inl_mv", "inl_transistor_mv",
+    for name in ("agreement_mv", "inl_full_mv", "sfdr_db", "spur_harmonic", "inl_mv",
                  "sfdr_transistor_db", "spur_harmonic_transistor", "stage1_residual_mv", "stage1_aperture_ns",
                  "stage1_steps_timed", "stage2_residual_mv", "output_residual_mv"):
         print(f"{name} = {figures[name]:.6g}")

@@ -226,3 +226,24 @@ def test_stage1_that_follows_no_step_takes_the_track_window():
     assert timed == 0
     # from the middle of the step at 3.76 us to the fall of phi1 at 3.80106 us
     assert tau == pytest.approx(3.80106e-6 - 3.7605e-6, abs=0.01e-9)
+
+
+# the model bench's copies of the whole-circuit benches
+
+def deck_lines(path, skip=("*", ".include")):
+    with open(os.path.join(bench.ROOT, path)) as handle:
+        lines = handle.read().splitlines()[1:]
+    return [line for line in lines if line.strip() and not line.startswith(skip)]
+
+
+def test_model_ramp_is_the_ramp_bench():
+    assert deck_lines("model/chain_ramp.sp") == deck_lines("benches/ramp.sp")
+
+
+def test_block_fixture_drives_as_the_whole_circuit_benches():
+    # every source of the fixture is the harness's, but for en, which each whole-circuit deck sets itself
+    harness = deck_lines("benches/harness.spice")
+    sources = [line for line in deck_lines("model/fixture.spice") if not line.startswith(("x", "ven "))]
+    assert len(sources) == 5
+    assert all(line in harness for line in sources)
+    assert "ven en_drive 0 {vdd}" in deck_lines("benches/ramp.sp")

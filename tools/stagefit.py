@@ -8,6 +8,8 @@ from numpy.polynomial import polynomial
 from sampled import SampleError, crossings, endpoint_errors, input_referred
 
 SETTLED_SHARE = 1.0 - math.exp(-1.0)
+# an output that moves less than this on a step has not followed it
+LEAST_STEP_V = 1e-3
 
 
 class FitError(Exception):
@@ -47,11 +49,6 @@ def fit_static(inputs, track, held, order=3, step_order=2):
     transfer = fit_polynomial(inputs, track, order, center)
     step = fit_polynomial(track, held - track, step_order, level)
     return {"center": center, "transfer": transfer, "level": level, "step": step}
-
-
-def held_static(fit, inputs):
-    tracked = evaluate(fit["transfer"], inputs, fit["center"])
-    return tracked + evaluate(fit["step"], tracked, fit["level"])
 
 
 def end_tau(distance, residual, duration, floor=1e-6):
@@ -97,12 +94,7 @@ def fit_clocked_stage(samples, stair_count, order=3, passes=3):
         raise FitError("the large steps do not hold a rise, a fall and a step with no step before it")
 
     fit = fit_static(inputs[stair], track[stair], held[stair], order)
-    target = evaluate(fit["transfer"], inputs, fit["center"])
-    taus = {"rise": [], "fall": []}
-    for index in numpy.nonzero(settling)[0]:
-        taus["rise" if own[index] > 0 else "fall"].append(
-            end_tau(target[index] - start[index], target[index] - track[index], duration[index]))
-    fit["tau"] = (float(numpy.median(taus["rise"])), float(numpy.median(taus["fall"])))
+    fit["tau"] = step_taus(evaluate(fit["transfer"], inputs, fit["center"]), start, track, duration, own, settling)
     approached = clocked_track(fit, inputs, start, duration)
     moved = approached - start
     rising, falling = settling & (own > 0), settling & (own < 0)
@@ -149,18 +141,22 @@ def fit_follower(samples, stair_count, order=3):
     center = 0.5 * (numpy.min(inputs[stair]) + numpy.max(inputs[stair]))
     fit = {"center": center, "transfer": fit_polynomial(inputs[stair], samples["held"][stair], order, center)}
     fit["residual"] = numpy.asarray(samples["held"][stair]) - evaluate(fit["transfer"], inputs[stair], center)
-    target = evaluate(fit["transfer"], inputs, center)
     own = numpy.diff(inputs, prepend=inputs[0])
+    large = (numpy.arange(len(inputs)) >= stair_count) & (numpy.abs(own) > 0.5 * numpy.ptp(inputs))
+    fit["tau"] = step_taus(evaluate(fit["transfer"], inputs, center), samples["start"], samples["held"],
+                           samples["duration"], own, large)
+    return fit
+
+
+def step_taus(target, start, end, duration, own, large):
+    """Median rising and falling time constants of the large steps, each from what it left at its end."""
     taus = {"rise": [], "fall": []}
-    for index in range(stair_count, len(inputs)):
-        if abs(own[index]) > 0.5 * numpy.ptp(inputs):
-            taus["rise" if own[index] > 0 else "fall"].append(
-                end_tau(target[index] - samples["start"][index], target[index] - samples["held"][index],
-                        samples["duration"][index]))
+    for index in numpy.nonzero(large)[0]:
+        taus["rise" if own[index] > 0 else "fall"].append(
+            end_tau(target[index] - start[index], target[index] - end[index], duration[index]))
     if not (taus["rise"] and taus["fall"]):
         raise FitError("the large steps do not go both ways")
-    fit["tau"] = (float(numpy.median(taus["rise"])), float(numpy.median(taus["fall"])))
-    return fit
+    return float(numpy.median(taus["rise"])), float(numpy.median(taus["fall"]))
 
 
 def fit_stage1(ramp, sine, tau, order=3, passes=3):
@@ -229,7 +225,7 @@ def fit_aperture(fit, sine):
 def settling_tau(time, wave, start, final, stop):
     """Time from start until wave has covered 1 - 1/e of its way to final, before stop."""
     begin = numpy.interp(start, time, wave)
-    if abs(final - begin) < 1e-3:
+    if abs(final - begin) < LEAST_STEP_V:
         raise FitError(f"a step of {1e3 * abs(final - begin):.3g} mV is too small to time")
     level = begin + SETTLED_SHARE * (final - begin)
     inside = (time >= start) & (time <= stop)

@@ -86,7 +86,7 @@ The model bench fits the model at each corner from clocked simulations of the ex
 runs the whole circuit's 64-sample ramp and a 64-sample 2.34 MHz sine on the top cell's
 extraction, and runs the model's own ramps and sine. In the same run it gave:
 
-| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
+| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
 |---|---|---|---|---|---|
 | tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
 | ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |

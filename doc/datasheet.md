@@ -186,7 +186,7 @@ hold1 levels and full-scale steps; and the output follower into 0.5 pF on a stai
 levels. In the same command it runs the whole circuit's 64-sample ramp and a 64-sample 2.34 MHz
 sine on the top cell's extraction, and the model's own ramps and sine.
 
-| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, 64 samples (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
+| Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
 |---|---|---|---|---|---|
 | tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
 | ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
