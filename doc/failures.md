@@ -154,3 +154,23 @@ constant, and a stage that follows none of its steps takes the track window as i
 which is the least that such a stage can have. The bench prints how many steps it timed
 (stage1_steps_timed). With the fault, ss_cold then read an INL of 68 mV on the model's ramp
 (model bench at ss_cold in a working copy).
+
+## Model: stage 2 at ss_cold overshoots on full-scale steps
+
+With stage 2 modelled as a first-order approach, a hold step and feedthrough, the model bench at
+ss_cold (working copy, extraction) left 0.71 mV of residual on stage 2's large steps, and the
+model's SFDR read 53.4 dB against 49.3 dB for the transistors. On a full-scale rising step hold2
+ended its track 3.7 mV above its settled value and lost 3.0 mV as TG2 opened, which no
+first-order approach can produce. The stage-2 bench now follows each large step with a sample of
+no step, so that settling and feedthrough are measured apart, and the model adds at the opening a
+share of the step just taken, rising and falling apart. The residual fell to 0.13 mV and the
+model's SFDR at ss_cold to 47.4 dB.
+
+## Model bench too slow for the sign-off time
+
+The first whole CI run in which the planted fault stage1_nfet_only ran at every corner took
+about 40 minutes, against 30. signoff reruns a fault's row with two corners at a time, and the
+model bench ran its whole-circuit ramp and sine one after the other, so the fault alone took
+1296 s. The two whole-circuit runs now go side by side, beside the block simulations, and the
+model steps at 0.2 ns instead of 0.1 ns, which changed no figure before the fourth digit at tt
+and ff_hot. The next clean CI run took 1303 s, with 414 s for the faults.
