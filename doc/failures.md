@@ -168,8 +168,8 @@ model's SFDR at ss_cold to 47.4 dB.
 
 ## Model bench too slow for the sign-off time
 
-The first whole CI run in which the planted fault stage1_nfet_only ran at every corner took
-about 40 minutes, against 30. signoff reruns a fault's row with two corners at a time, and the
+In the first whole CI run in which the planted fault stage1_nfet_only ran at every corner, the
+models configuration alone took 36 minutes, against 30 for the whole sign-off. signoff reruns a fault's row with two corners at a time, and the
 model bench ran its whole-circuit ramp and sine one after the other, so the fault alone took
 1296 s. The two whole-circuit runs now go side by side, beside the block simulations, and the
 model steps at 0.2 ns instead of 0.1 ns, which changed no figure before the fourth digit at tt
