@@ -20,7 +20,7 @@ module vetsample_tb;
   real ramp_start_v, ramp_stop_v, ramp_start_ns, ramp_stop_ns;
   real sine_offset_v, sine_amplitude_v, sine_frequency_hz;
   real first_ns;
-  integer samples;
+  integer samples, written = 0;
 
   // phases, as edge times within a clock period
   real phi1_rise_ns, phi1_fall_ns, phi2_rise_ns, phi2_fall_ns, read_delay_ns;
@@ -72,6 +72,10 @@ module vetsample_tb;
     phi2_rise_ns = parameter_value("clocks.phi2_rise_ns");
     phi2_fall_ns = parameter_value("clocks.phi2_fall_ns");
     read_delay_ns = parameter_value("clocks.read_delay_ns");
+
+    // a run whose phases never take and read its samples stops after ten spare periods
+    #(first_ns + (samples + 10) * PERIOD_NS);
+    $fatal(1, "%0d of %0d samples were read", written, samples);
   end
 
   // time steps: phases and source change on the falling tick, the stages act on the rising one
@@ -84,7 +88,7 @@ module vetsample_tb;
   end
 
   // one line per sample: the source at the falling edge of phi1, and vout at the read
-  integer file, written = 0;
+  integer file;
   logic sampled = 1'b0, reading = 1'b0;
   real sampled_v, read_at_ns;
 

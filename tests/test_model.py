@@ -100,6 +100,11 @@ def test_missing_parameter_fails(folder):
         bench.run_model(str(folder), path, "missing", 64, RAMP)
 
 
+def test_phases_that_never_read_a_sample_fail(folder):
+    with pytest.raises(bench.BenchError):
+        run(folder, "stuck", RAMP, clocks__phi2_fall_ns=4.0)
+
+
 def test_garbled_parameter_or_stimulus_fails(folder):
     path = str(folder / "garbled.parameters")
     bench.write_parameters(path, LINEAR)
