@@ -25,10 +25,10 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit 9eb874f (`bash .ci/run` in
-a fresh clone with an empty HOME, 1303 s on 8 cores), which ran `signoff run` on every
-configuration in signoff/. All three configurations ended SIGNOFF PASS with an empty pending
-list. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
+The extracted and model figures come from the whole CI run of commit 0f12521 (`bash .ci/run` in
+a fresh clone with an empty HOME, 1559 s on 8 cores), which ran `signoff run` on every
+configuration in signoff/. All three configurations ended SIGNOFF PASS. signoff/pending holds
+only the stretch row sfdr, which is unmet and gates nothing. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
 cell, and the noise bench and the model bench's block simulations the extractions of the blocks
 alone. The levels bench, which no row uses, was not run. The schematic figures come from `signoff sim` of each bench
 at each corner on the cells of commit 51b42f5, which have the same devices as this release. That

@@ -106,7 +106,7 @@ same sample of a run that never entered power-down, at every corner.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run of commit 9eb874f (`bash .ci/run` in a fresh clone with
+Every figure comes from the whole CI run of commit 0f12521 (`bash .ci/run` in a fresh clone with
 an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat extraction (capacitance only)
 of the drawn top cell in every bench that instantiates vetsample, and the extractions of the
 blocks alone in the noise bench and in the model bench's block simulations. The corners are tt
@@ -158,7 +158,7 @@ is 0.6 to 1.2.
 | ss_hot | 396.3 | 0.759 |
 | ff_hot | 171.7 | 0.674 |
 
-These come from the ramp bench on the extraction in the whole CI run of commit 9eb874f.
+These come from the ramp bench on the extraction in the whole CI run of commit 0f12521.
 
 ## Noise
 
@@ -195,7 +195,7 @@ sine on the top cell's extraction, and the model's own ramps and sine.
 
 The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
 64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
-corner. All figures are from the whole CI run of commit 9eb874f.
+corner. All figures are from the whole CI run of commit 0f12521.
 
 ![Spectrum of the model's 1024 held samples at tt](spectrum.png)
 

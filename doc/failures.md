@@ -173,4 +173,5 @@ models configuration alone took 36 minutes, against 30 for the whole sign-off. s
 model bench ran its whole-circuit ramp and sine one after the other, so the fault alone took
 1296 s. The two whole-circuit runs now go side by side, beside the block simulations, and the
 model steps at 0.2 ns instead of 0.1 ns, which changed no figure before the fourth digit at tt
-and ff_hot. The next clean CI run took 1303 s, with 414 s for the faults.
+and ff_hot. The next clean CI run (commit 9eb874f) took 1303 s, with 414 s for the faults, and
+the run of commit 0f12521 took 1559 s, with 548 s for the faults.
