@@ -50,7 +50,7 @@ def inl_plot(spec, out):
 
 def settling_plot(spec, out, corner="ss_cold"):
     waves = sampled.load_waves(os.path.join(spec, "settle", corner, "waves.txt"))
-    samples = sampled.held_samples(waves, 0.45e-6, 14)
+    samples = sampled.held_samples(waves, 0.45e-6, 16)
     steps = numpy.nonzero(numpy.abs(numpy.diff(samples["source"])) > 0.05)[0] + 1
     first = steps[0]
     start, stop = samples["sampling"][first - 1] - 20e-9, samples["reads"][first + 1] + 20e-9

@@ -140,6 +140,34 @@ def test_settle_too_short_after_step_fails():
         sampled.settling_error(source[:15], held[:15])
 
 
+def disturbed_reference_record(high_samples):
+    # rising step after sample 3 whose first sample is 2.46 mV high; the read
+    # four cycles later is lifted 0.87 mV by a falling step inside its hold
+    source = numpy.array([0.2] * 4 + [0.6] * high_samples + [0.2] * 6)
+    held = 0.35 + 0.78 * source
+    held[4] += 2.46e-3
+    held[8] += 0.87e-3 if high_samples == 5 else 0.0
+    return source, held
+
+
+def test_settle_disturbed_reference_is_refused():
+    # the old pairing read this record as 1.59 mV
+    source, held = disturbed_reference_record(5)
+    with pytest.raises(sampled.SampleError, match="undisturbed"):
+        sampled.settling_error(source, held)
+
+
+def test_settle_long_plateau_reads_the_true_error():
+    source, held = disturbed_reference_record(6)
+    assert sampled.settling_error(source, held)["error_mv"] == pytest.approx(2.46, rel=1e-6)
+
+
+def test_settle_reference_needs_a_following_sample():
+    source, held = step_record()
+    with pytest.raises(sampled.SampleError, match="undisturbed"):
+        sampled.settling_error(source[:17], held[:17])
+
+
 @pytest.mark.parametrize("kicks, expected", [
     ((0.5e-3, 2e-3, 1e-3), 2.0),
     ((2e-3, 0.5e-3, 1e-3), 2.0),
@@ -358,3 +386,101 @@ def test_committed_cases_match_their_generator(tmp_path, monkeypatch):
     make_cases.main()
     for name in ("ramp_bowed.waves", "garbled.waves"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text()
+
+
+# supply rejection
+
+def supply_record(tone=0.5e-3, tone_cycles=7, ripple=20e-3, ripple_cycles=7, gain=0.75):
+    # gain record of 0.3 and 0.5 V plateaus, then 64 samples at 0.4 V under the ripple
+    source = numpy.array([0.3] * 6 + [0.5] * 4 + [0.4] * 65)
+    held = 0.5 + gain * source
+    index = numpy.arange(64)
+    supply = numpy.full(len(source), 1.8)
+    supply[-64:] += ripple * numpy.sin(2 * math.pi * ripple_cycles * index / 64 + 0.3)
+    held[-64:] += tone * numpy.cos(2 * math.pi * tone_cycles * index / 64 + 1.1)
+    return source, held, supply
+
+
+def test_supply_tone_of_known_size_is_recovered():
+    figures = sampled.supply_rejection(*supply_record(), 64, 7)
+    assert figures["gain"] == pytest.approx(0.75, rel=1e-9)
+    assert figures["ripple_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["tone_uv"] == pytest.approx(500 / 0.75, rel=1e-6)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(20e-3 / (0.5e-3 / 0.75)), abs=1e-6)
+
+
+def test_supply_doubled_tone_loses_six_db():
+    single = sampled.supply_rejection(*supply_record(tone=0.5e-3), 64, 7)["rejection_db"]
+    double = sampled.supply_rejection(*supply_record(tone=1.0e-3), 64, 7)["rejection_db"]
+    assert single - double == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_supply_gain_below_one_refers_the_tone_to_the_input():
+    low = sampled.supply_rejection(*supply_record(gain=0.5), 64, 7)
+    assert low["tone_uv"] == pytest.approx(1000.0, rel=1e-6)
+
+
+def test_supply_tone_at_another_frequency_is_not_taken():
+    source, held, supply = supply_record(tone=0.0)
+    held[-64:] += 2e-3 * numpy.cos(2 * math.pi * 9 * numpy.arange(64) / 64)
+    held[-64:] += 0.5e-3 * numpy.cos(2 * math.pi * 7 * numpy.arange(64) / 64)
+    # the drift term takes a little of the other tone, so the fit is good to about 1%
+    assert sampled.supply_rejection(source, held, supply, 64, 7)["tone_uv"] == pytest.approx(500 / 0.75, rel=1e-2)
+
+
+def test_supply_slow_drift_is_not_a_tone():
+    source, held, supply = supply_record()
+    held[-64:] += 1e-3 * numpy.arange(64) / 64
+    assert sampled.supply_rejection(source, held, supply, 64, 7)["tone_uv"] == pytest.approx(500 / 0.75, rel=1e-6)
+
+
+@pytest.mark.parametrize("ripple, ripple_cycles", [(0.0, 7), (20e-3, 9)])
+def test_supply_without_ripple_at_the_tone_frequency_fails(ripple, ripple_cycles):
+    with pytest.raises(sampled.SampleError, match="no supply ripple"):
+        sampled.supply_rejection(*supply_record(ripple=ripple, ripple_cycles=ripple_cycles), 64, 7)
+
+
+def test_supply_needs_a_gain_record():
+    source, held, supply = supply_record()
+    with pytest.raises(sampled.SampleError):
+        sampled.supply_rejection(source[-64:], held[-64:], supply[-64:], 64, 7)
+    flat = source.copy()
+    flat[:-64] = 0.4
+    with pytest.raises(sampled.SampleError, match="no input step"):
+        sampled.supply_rejection(flat, held, supply, 64, 7)
+
+
+def test_supply_falling_gain_fails():
+    source, held, supply = supply_record()
+    with pytest.raises(sampled.SampleError, match="not positive"):
+        sampled.supply_rejection(source, 2 - held, supply, 64, 7)
+
+
+def test_supply_moving_input_in_the_tone_record_fails():
+    source, held, supply = supply_record()
+    source[-10] = 0.45
+    with pytest.raises(sampled.SampleError, match="moves"):
+        sampled.supply_rejection(source, held, supply, 64, 7)
+
+
+def test_supply_command_on_a_waveform(tmp_path):
+    source, held, supply = supply_record()
+    table = make_cases.waves(source, held)
+    # the supply at each read, 90 ns after the sampling edge at 201 ns plus whole periods
+    reads = 291e-9 + numpy.arange(len(source)) * 100e-9
+    time = numpy.union1d(table["time"], reads)
+    table = {name: numpy.interp(time, table["time"], column) for name, column in table.items()}
+    table["v(vdd)"] = numpy.interp(time, reads, supply)
+    path = tmp_path / "waves.txt"
+    path.write_text(make_cases.wrdata_text(table))
+    result = run_script("supply", "--start", "150e-9", "--count", str(len(source)), "--waves", str(path))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["tone_uv"]) == pytest.approx(500 / 0.75, rel=1e-3)
+    assert float(printed["ripple_mv"]) == pytest.approx(20.0, rel=1e-3)
+
+
+def test_supply_command_garbled_log_fails():
+    result = run_script("supply", "--start", "0", "--count", "5", "--waves", str(CASES / "garbled.waves"))
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ramp, sine and settling figures from the held samples of a vetsample bench.
+"""Ramp, sine, settling and supply figures from the held samples of a vetsample bench.
 
 The bench writes its waveforms with ngspice's wrdata (wr_singlescale and
 wr_vecnames set) into waves.txt in its run folder.  A sample is taken at each
@@ -104,6 +104,7 @@ def held_samples(waves, start, count, read_delay=READ_DELAY_S):
         "reads": reads,
         "source": numpy.interp(sampling, time, waves[COLUMNS["source"]]),
         "held": numpy.interp(reads, time, waves[COLUMNS["output"]]),
+        "supply": numpy.interp(reads, time, waves[COLUMNS["supply"]]),
         "lines": {name: numpy.interp(reads, time, waves[column])
                   for name, column in LINES.items() if column in waves},
     }
@@ -155,6 +156,8 @@ def settling_error(source, held, settled_cycles=4):
     The sample whose hold sees the step is compared with the read before it,
     which has the same input, and the first sample at the new level is
     compared with the read settled_cycles later, which has the same input.
+    Both references must be undisturbed: the sample after each of them has
+    the same input, so no step falls inside their stage-2 holds.
     """
     steps = numpy.nonzero(numpy.abs(numpy.diff(source)) > 0.05)[0] + 1
     if len(steps) == 0:
@@ -165,11 +168,75 @@ def settling_error(source, held, settled_cycles=4):
         if held_through < 1 or abs(source[held_through - 1] - source[held_through]) > 1e-3:
             raise SampleError(f"no settled read before the step at sample {first}")
         later = first + settled_cycles
-        if later >= len(source) or numpy.ptp(source[first:later + 1]) > 1e-3:
-            raise SampleError(f"no settled read {settled_cycles} cycles after the step at sample {first}")
+        if later + 1 >= len(source) or numpy.ptp(source[first:later + 2]) > 1e-3:
+            raise SampleError(f"no undisturbed read {settled_cycles} cycles after the step at sample {first}")
         errors.append(abs(held[held_through] - held[held_through - 1]))
         errors.append(abs(held[first] - held[later]))
     return {"error_mv": 1e3 * max(errors), "steps": len(steps)}
+
+
+def tone_amplitude(values, cycles):
+    """Peak amplitude of the tone with the given number of periods in the record.
+
+    A constant and a straight line are fitted with it, so that a slow drift
+    does not leak into the tone.
+    """
+    count = len(values)
+    if count < 4 * cycles or cycles < 1:
+        raise SampleError(f"{count} samples cannot resolve {cycles} periods")
+    index = numpy.arange(count)
+    phase = 2 * numpy.pi * cycles * index / count
+    basis = numpy.column_stack([numpy.ones(count), index / count, numpy.cos(phase), numpy.sin(phase)])
+    weights = numpy.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(numpy.hypot(weights[2], weights[3]))
+
+
+def plateau_gain(source, held):
+    """Gain between the lowest and highest input level, from samples inside each plateau.
+
+    A sample counts only when the samples before and after it have the same
+    input, so neither a step in its own hold nor a fresh arrival enters.
+    """
+    inside = numpy.array([0 < index < len(source) - 1
+                          and abs(source[index - 1] - source[index]) < 1e-3
+                          and abs(source[index + 1] - source[index]) < 1e-3
+                          for index in range(len(source))], dtype=bool)
+    low, high = numpy.min(source), numpy.max(source)
+    if high - low < 0.05:
+        raise SampleError("the gain record has no input step")
+    at_low = inside & (numpy.abs(source - low) < 1e-3)
+    at_high = inside & (numpy.abs(source - high) < 1e-3)
+    if not at_low.any() or not at_high.any():
+        raise SampleError("the gain record has no settled sample at one of its levels")
+    gain = (numpy.mean(held[at_high]) - numpy.mean(held[at_low])) / (high - low)
+    if gain <= 0:
+        raise SampleError(f"gain {gain:.4g} is not positive")
+    return gain
+
+
+def supply_rejection(source, held, supply, tone_count, cycles):
+    """Supply ripple over the input-referred tone of the held output at the ripple frequency.
+
+    The last tone_count samples hold the input steady under the ripple, and
+    the samples before them step the input between two levels for the gain.
+    """
+    if len(source) <= tone_count:
+        raise SampleError(f"{len(source)} samples leave no gain record before the {tone_count} tone samples")
+    gain = plateau_gain(source[:-tone_count], held[:-tone_count])
+    if numpy.ptp(source[-tone_count:]) > 1e-3:
+        raise SampleError("the input moves during the tone record")
+    ripple = tone_amplitude(supply[-tone_count:], cycles)
+    if ripple < 1e-3:
+        raise SampleError(f"no supply ripple at {cycles} periods in the record ({1e3 * ripple:.3g} mV)")
+    tone = input_referred(tone_amplitude(held[-tone_count:], cycles), gain)
+    if tone <= 0:
+        raise SampleError("the held output carries no tone at all")
+    return {
+        "rejection_db": 20 * numpy.log10(ripple / tone),
+        "tone_uv": 1e6 * tone,
+        "ripple_mv": 1e3 * ripple,
+        "gain": gain,
+    }
 
 
 def line_excursion(lines):
@@ -211,6 +278,7 @@ FIGURES = {
                                 "vbn2_excursion_mv", "vbp3_excursion_mv")),
     "offset": (held_offset, ("offset_mv",)),
     "powerup": (None, ("error_mv",)),
+    "supply": (supply_rejection, ("rejection_db", "tone_uv", "ripple_mv", "gain")),
 }
 
 
@@ -226,6 +294,9 @@ def main(argv=None):
     parser.add_argument("--after-release", type=float,
                         help="take the first sampling edge this long after en rises, s (powerup)")
     parser.add_argument("--count", type=int, required=True, help="samples taken")
+    parser.add_argument("--tone-count", type=int, default=64,
+                        help="last samples that hold the input under the supply ripple (supply)")
+    parser.add_argument("--cycles", type=int, default=7, help="ripple periods in the tone record (supply)")
     parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
     parser.add_argument("--reference", help="waveform file of the reference run, for powerup "
                         "(default: reference.txt in $SIGNOFF_DIR)")
@@ -245,6 +316,9 @@ def main(argv=None):
             reference = held_samples(load_waves(arguments.reference or os.path.join(folder, "reference.txt")),
                                      start, arguments.count)
             figures = run_difference(samples["held"], reference["held"])
+        elif arguments.kind == "supply":
+            figures = function(samples["source"], samples["held"], samples["supply"],
+                               arguments.tone_count, arguments.cycles)
         elif arguments.kind == "settle":
             figures = line_excursion(samples["lines"])
             figures.update(function(samples["source"], samples["held"]))
