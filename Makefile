@@ -1,9 +1,9 @@
 CONFIG := signoff/vetsample.toml
-BENCHES := levels power ramp sine settle noise offset powerup headroom powerdown clocks model
+BENCHES := model levels power ramp sine settle supply noise offset powerup headroom powerdown clocks
 CROSSING_CORNERS := sf_cold fs_hot ff_low_hot tt_low_cold ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := levels clocks sine ramp settle headroom
 RELEASES := 1.5u,1.5125u,1.525u,1.5375u,1.55u,1.5625u,1.575u,1.5875u
-JOBS ?= 4
+JOBS ?= $(shell nproc)
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
@@ -27,14 +27,12 @@ picture: gds
 figures: deps
 	$(PYTHON) doc/figures.py build/signoff/vetsample/spec doc
 
-# every bench once at the typical corner, with its figures and rows
+# every bench once at the typical corner, JOBS at a time, each printed as it ends
 typical: deps gds
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical.$$bench.log 2>&1; \
-		status=$$?; grep -v '^Not a sign-off' build/typical.$$bench.log; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	@mkdir -p build/typical
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c 'signoff sim $(CONFIG) {} --corner tt \
+		--out build/typical/{} > build/typical/{}.log 2>&1; status=$$?; grep -v "^Not a sign-off" build/typical/{}.log; \
+		exit $$status'
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

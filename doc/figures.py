@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a sign-off run: figures.py SPEC_FOLDER OUT_FOLDER.
+"""Datasheet plots and bow table from the run folders of a sign-off run: figures.py SPEC_FOLDER OUT_FOLDER.
 
 SPEC_FOLDER is the spec folder that `signoff run` leaves for the models configuration
 (build/signoff/vetsample/spec), with one folder per bench and corner.
@@ -87,6 +87,28 @@ def spectrum_plot(spec, out, corner="tt"):
     figure.savefig(os.path.join(out, "spectrum.png"))
 
 
+BOW_ROWS = (
+    ("stage2_transfer", "stage 2 transfer"),
+    ("stage1_step", "stage 1 hold step"),
+    ("stage1_transfer", "stage 1 transfer"),
+    ("stage2_step", "stage 2 hold step"),
+    ("output_transfer", "output follower transfer"),
+    ("sum", "sum"),
+)
+
+
+def bow_table(spec):
+    """Markdown table of each stage's input-referred bow in mV, from the model's fits at every corner."""
+    bows = {}
+    for corner in CORNERS:
+        with open(os.path.join(spec, "model", corner, "parameters.txt")) as handle:
+            bows[corner] = stagefit.stage_bows(stagefit.read_parameters(handle.read()))
+    lines = ["| Source of the bow | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for key, label in BOW_ROWS:
+        lines.append(f"| {label} | " + " | ".join(f"{bows[corner][key]:.2f}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def main():
     if len(sys.argv) != 3:
         print(__doc__.splitlines()[0], file=sys.stderr)
@@ -95,6 +117,7 @@ def main():
     inl_plot(spec, out)
     settling_plot(spec, out)
     spectrum_plot(spec, out)
+    print(bow_table(spec))
     return 0
 
 

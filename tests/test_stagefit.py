@@ -292,3 +292,47 @@ def test_model_samples_are_read():
 def test_missing_or_garbled_model_samples_fail(text):
     with pytest.raises(FitError):
         stagefit.read_model_samples(text, 2)
+
+
+# bow of each stage
+
+def chain_parameters(**changes):
+    parameters = {"stage1.p1": 0.9, "stage2.p1": 0.8, "output.p1": 0.85,
+                  "stage1.p2": 0.0, "stage1.step2": 0.0, "stage2.p2": 0.0, "stage2.step2": 0.0,
+                  "output.p2": 0.0}
+    parameters.update(changes)
+    return parameters
+
+
+def test_stage2_bow_is_carried_and_referred_to_the_input():
+    bows = stagefit.stage_bows(chain_parameters(**{"stage2.p2": 0.025}))
+    # hold1 swings 0.18 V each way, so hold2 bows 0.81 mV, vout 0.6885 mV, over a chain gain of 0.612
+    assert bows["stage2_transfer"] == pytest.approx(0.025 * 0.18 ** 2 * 0.85 / 0.612 * 1e3, rel=1e-9)
+    assert bows["stage1_transfer"] == 0.0
+    assert bows["sum"] == pytest.approx(bows["stage2_transfer"], rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [("stage1.step2", "output.p2"), ("output.p2", "stage1.step2")])
+def test_bows_keep_their_signs_and_add(first, second):
+    bows = stagefit.stage_bows(chain_parameters(**{first: 0.02, second: -0.02}))
+    by_key = {"stage1.step2": "stage1_step", "output.p2": "output_transfer"}
+    assert bows[by_key[first]] > 0 > bows[by_key[second]]
+    assert bows["sum"] == pytest.approx(bows[by_key[first]] + bows[by_key[second]], rel=1e-12)
+    # the step sees hold1's 0.18 V half span and the output hold2's 0.144 V
+    ratio = abs(bows["stage1_step"] / bows["output_transfer"])
+    assert ratio == pytest.approx(0.18 ** 2 * 0.8 * 0.85 / 0.144 ** 2, rel=1e-9)
+
+
+def test_bows_need_every_parameter():
+    parameters = chain_parameters()
+    del parameters["stage2.p2"]
+    with pytest.raises(stagefit.FitError, match="stage2.p2"):
+        stagefit.stage_bows(parameters)
+
+
+def test_parameter_file_round_trip_and_garbage():
+    assert stagefit.read_parameters("stage1.p1 9.2e-01\n\noutput.p2 -3e-3\n") == {"stage1.p1": 0.92, "output.p2": -0.003}
+    with pytest.raises(stagefit.FitError):
+        stagefit.read_parameters("stage1.p1 nine\n")
+    with pytest.raises(stagefit.FitError):
+        stagefit.read_parameters("stage1.p1\n")

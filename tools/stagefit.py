@@ -286,6 +286,51 @@ def spectrum_figures(held, cycles, harmonics=10):
     return {"sfdr_db": 20 * math.log10(fundamental / spurs[spur]), "spur_bin": spur, "spur_harmonic": harmonic}
 
 
+def read_parameters(text):
+    """The model's parameter file: one name and value a line."""
+    parameters = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            parameters[name] = float(value)
+        except ValueError:
+            raise FitError(f"parameter line {number} is not a name and a number: {line[:80]!r}") from None
+    return parameters
+
+
+def stage_bows(parameters, low=0.2, high=0.6):
+    """Input-referred bow of each stage's quadratic term over the span that the stage sees.
+
+    A quadratic term c of a stage whose input swings by plus or minus h moves
+    the middle of the span by c h^2 from the line through its ends. That bow
+    is carried to vout by the gains of the later stages and referred to the
+    input as the ramp figure is. A negative bow curves the other way.
+    """
+    try:
+        gain1 = parameters["stage1.p1"]
+        gain2 = parameters["stage2.p1"]
+        gain3 = parameters["output.p1"]
+        terms = {
+            "stage1_transfer": (parameters["stage1.p2"], 0.5 * (high - low), gain2 * gain3),
+            "stage1_step": (parameters["stage1.step2"], 0.5 * (high - low) * gain1, gain2 * gain3),
+            "stage2_transfer": (parameters["stage2.p2"], 0.5 * (high - low) * gain1, gain3),
+            "stage2_step": (parameters["stage2.step2"], 0.5 * (high - low) * gain1 * gain2, gain3),
+            "output_transfer": (parameters["output.p2"], 0.5 * (high - low) * gain1 * gain2, 1.0),
+        }
+    except KeyError as error:
+        raise FitError(f"parameter {error.args[0]} is missing") from None
+    chain = gain1 * gain2 * gain3
+    if chain <= 0:
+        raise FitError(f"chain gain {chain:.4g} is not positive")
+    bows = {name: 1e3 * input_referred(quadratic * half ** 2 * later, chain)
+            for name, (quadratic, half, later) in terms.items()}
+    bows["sum"] = sum(bows.values())
+    return bows
+
+
 def read_model_samples(text, count):
     """Source and held columns written by the model's testbench, exactly count rows."""
     rows = []
