@@ -183,12 +183,12 @@ that everything that fails is listed in signoff/pending with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt, draws the layout, then runs every bench once at the typical corner and prints its figures and rows |
+| `make` | installs the Python packages of requirements.txt, draws the layout, then runs every bench once at the typical corner, JOBS benches at a time (default the core count), and prints each bench's figures and rows as it ends |
 | `make test` | what CI runs: the tests, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make test` |
 | `make gds` | draws the blocks and the top cell into build/gds |
 | `make picture` | writes doc/layout.png from the drawn top cell |
-| `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml |
+| `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml, and prints the bow of each stage from the model's fits |
 | `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
 | `make releases` | releases the whole circuit from power-down at eight phases of clk at tt and ss_cold |
 | `make offset-split` | the unit mismatch sigmas and the offset sensitivity of each device group |
@@ -208,7 +208,7 @@ While designing, one bench is run at one corner with
 | layout | the layout script, the script that printed its clock track table, and the picture script |
 | benches | ngspice decks, one a row group, the clocked fixture (harness.spice) and the tracking fixture (track.spice) |
 | model | the real-number model (vetsample.sv), its testbench, the model bench (bench.py) and its block and whole-circuit decks |
-| tools | tools/sampled.py, the sample, ramp, sine, settling, line, offset and power-up figures, and tools/stagefit.py, the model's fits and figures |
+| tools | tools/sampled.py, the sample, ramp, sine, settling, supply, line, offset and power-up figures, and tools/stagefit.py, the model's fits, figures and stage bows |
 | tests | tests of the two tools, of the model and its bench, of the bench shadow sizes and of the layout table, their cases, and the planted faults |
 | signoff | the configurations, the copy of the locked limits, the shared bench list, the crossing and analysis configurations, and the pending list |
 | doc | datasheet with its plots and the script that draws them, design review, design failure notes, crossings record, layout picture |
