@@ -784,7 +784,7 @@ def draw_stage2(layout):
     drawing = Drawing(layout, "vetsample_stage2")
     height = 25.0
     rail = 0.8
-    sheet_x = 25.0
+    sheet_x = 28.0
 
     # hold capacitor
     hold = mim_array(drawing, sheet_x, 0.0, 8, 4)
@@ -823,16 +823,33 @@ def draw_stage2(layout):
     drawing.box(MET2, vbn2_x - 0.15, 0.0, vbn2_x + 0.15, sink.gate_y)
     drawing.pin(MET2, "vbn2", vbn2_x - 0.25, 0.0, vbn2_x + 0.25, 0.6)
 
-    # follower
+    # follower, its drains up to the drain bus
+    drain_y = 18.8
     follower = mos_row(drawing, 1.5, 8.0, "n", 10.0, 0.5, 4, dummies=1, gate_side="bottom")
     for index, kind in enumerate(follower.kinds):
         if kind == "drain":
-            to_rail(drawing, follower.columns[index], follower.top, height - rail)
+            drawing.box(MET1, follower.columns[index] - 0.115, follower.top, follower.columns[index] + 0.115,
+                        drain_y + 0.16)
+            via1(drawing, follower.columns[index], drain_y)
         elif kind == "source":
             to_bus(drawing, follower.columns[index], follower.bottom + 0.4, follow_y2)
     via1(drawing, 0.9, follower.gate_y)
     drawing.box(MET1, 0.77, follower.gate_y - 0.145, follower.gates[0][0], follower.gate_y + 0.145)
     drawing.pin(MET2, "hold1", 0.0, follower.gate_y - 0.25, 1.06, follower.gate_y + 0.25)
+
+    # feed units in a vdd well, gates strapped below and taken down to the vbp1 pin on met3
+    feed = mos_row(drawing, 7.4, 14.0, "p", 8.0, 1.0, 8, dummies=1, gate_side="bottom")
+    sources_up(drawing, feed, height - rail)
+    bus_vias(drawing, drain_y, (feed, "drain"))
+    feed_well = (snap(feed.left - 0.4), snap(feed.gate_y - 0.2), snap(feed.right + 0.4), height - 0.05)
+    drawing.box(NWELL, *feed_well)
+    tap_row(drawing, snap(feed.left - 0.2), snap(feed.right + 0.2), height - 0.7, "n")
+    vbp1_x = snap((feed.gates[0][0] + feed.gates[-1][1]) / 2)
+    via1(drawing, vbp1_x, feed.gate_y)
+    via2(drawing, vbp1_x, feed.gate_y)
+    drawing.box(MET3, vbp1_x - 0.15, 0.3, vbp1_x + 0.15, feed.gate_y)
+    via2(drawing, vbp1_x, 0.3)
+    drawing.pin(MET2, "vbp1", vbp1_x - 0.25, 0.0, vbp1_x + 0.25, 0.6)
 
     # track switch
     hold_x = sheet_x1 - 0.8
@@ -878,6 +895,37 @@ def draw_stage2(layout):
         sheet_tie(drawing, sheet_x2 - 0.3, y1, y2, MET4)
         drawing.box(MET2, sheet_x2 - 0.9, y1, width, y2)
         sheet_tie(drawing, sheet_x2 - 0.7, y1, y2, MET2)
+
+    # reservoir under the array, a gate on the drain net over a vss channel
+    reservoir = mos_row(drawing, snap(sheet_x1 + 1.2), 1.6, "n", 12.0, 16.0, 2, gate_side="top")
+    for x in reservoir.columns:
+        to_rail(drawing, x, reservoir.bottom, rail)
+
+    # shunt diode under the array in its own well on the drain net
+    shunt = mos_row(drawing, snap(sheet_x1 + 4.0), 15.6, "p", 5.0, 0.35, 4, dummies=1, gate_side="bottom")
+    shunt_tap_x = snap(shunt.right + 0.3)
+    well_tap_column(drawing, shunt_tap_x, shunt.bottom, shunt.top)
+    drawing.box(NWELL, snap(shunt.left - 0.4), snap(shunt.bottom - 0.4), snap(shunt_tap_x + TAP_WIDTH + 0.4),
+                snap(shunt.top + 0.9))
+    for x, kind in zip(shunt.columns, shunt.kinds):
+        if kind == "drain":
+            drawing.box(MET1, x - 0.115, shunt.gate_y, x + 0.115, shunt.bottom)
+    shunt_vss_x = float(2 * round(((shunt.gates[0][0] + shunt.gates[-1][1]) / 2) / 2))
+    via1(drawing, shunt_vss_x, shunt.gate_y)
+    drawing.box(MET2, shunt_vss_x - 0.15, 0.4, shunt_vss_x + 0.15, shunt.gate_y)
+    via1(drawing, shunt_vss_x, 0.4)
+
+    # drain bus from the follower over the feeds, on met1 past the clocks, to the shunt and the reservoir gate
+    bus_end = snap(feed.right + 0.9)
+    drain_x = snap(reservoir.gates[0][0] + 0.4)
+    drawing.box(MET2, follower.columns[2] - 0.15, drain_y - 0.15, bus_end + 0.15, drain_y + 0.15)
+    via1(drawing, bus_end, drain_y)
+    drawing.box(MET1, bus_end - 0.13, drain_y - 0.15, drain_x + 0.13, drain_y + 0.15)
+    drawing.box(MET1, drain_x - 0.13, reservoir.gate_y, drain_x + 0.13, drain_y + 0.15)
+    via1(drawing, drain_x, drain_y)
+    drawing.box(MET2, drain_x - 0.15, drain_y - 0.15, shunt_tap_x + TAP_WIDTH / 2 + 0.15, drain_y + 0.15)
+    bus_vias(drawing, drain_y, (shunt, "source"))
+    via1(drawing, shunt_tap_x + TAP_WIDTH / 2, drain_y)
     return drawing
 
 
@@ -1217,9 +1265,17 @@ def draw_top(layout, blocks):
         wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
         drawing.label(MET3, name, (x1 + x2) / 2, track_y)
 
+    # vbp1 on along its track to the stage-2 feed units
+    x1, _ = port(stage1, "vbp1", stage1_x, 0.0)
+    x2, y2 = port(stage2, "vbp1", stage2_x, 0.0)
+    wire(drawing, MET3, x1, -1.0, x2, -1.0, 0.3)
+    via2(drawing, x2, -1.0)
+    wire(drawing, MET2, x2, -1.0, x2, y2, 0.3)
+
     # clock channel above the signal row, over a vss shield
     shield_y = 25.45
-    wire(drawing, MET3, 0.65, shield_y, 97.0, shield_y, 0.3)
+    shield_end = snap(port(stage2, "phi2_b", stage2_x, 0.0)[0] + 1.2)
+    wire(drawing, MET3, 0.65, shield_y, shield_end, shield_y, 0.3)
     for index, (name, block, block_x) in enumerate((
             ("phi1", stage1, stage1_x), ("phi2", stage2, stage2_x),
             ("phi1_b", stage1, stage1_x), ("phi2_b", stage2, stage2_x))):

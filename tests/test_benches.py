@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHADOWS = {
     "xshadow_stage1": ("cells/vetsample_stage1.spice", "xsource"),
     "xshadow_sink": ("cells/vetsample_stage2.spice", "xsink"),
+    "xshadow_feed": ("cells/vetsample_stage2.spice", "xfeed"),
     "xshadow_output": ("cells/vetsample_output.spice", "xsource"),
     "xshadow_mirror": ("cells/vetsample_bias.spice", "xmirror"),
 }

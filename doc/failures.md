@@ -175,3 +175,43 @@ model bench ran its whole-circuit ramp and sine one after the other, so the faul
 model steps at 0.2 ns instead of 0.1 ns, which changed no figure before the fourth digit at tt
 and ff_hot. The next clean CI run (commit 9eb874f) took 1303 s, with 414 s for the faults, and
 the run of commit 0f12521 took 1559 s, with 548 s for the faults.
+
+## Stage 2: settling with every reference undisturbed, and supply rejection
+
+Once the settle bench took every reference from an undisturbed read, the drawn circuit read
+2.47 mV at ss_cold, against the project's own settling margin of 2 mV. The supply bench read
+22.8 dB at tt and 21.4 dB at ff_hot on the extraction, against the project's own 30 dB. Both
+came mostly from SF2's drain on vdd. While stage 1 holds, hold1 floats, and vdd reached it through
+SF2's gate-drain overlap and through 1.5 fF of drain wiring that the old drawing ran beside hold1.
+SF2 now draws from a drain node of its own, fed by stage-1 pfet units on vbp1, held by a pfet diode
+to vss in its own well, and backed by an nfet reservoir under the hold capacitor. The attempts,
+each on the schematic with settling as the worst of the four locked corners:
+
+| Attempt | Drain node | Settling | Supply, tt and ff_hot |
+|---|---|---|---|
+| A | three units (12 uA), diode W 20 L 0.35 at 4 uA, reservoir W 16 L 16 | 1.18 mV (ss_hot) | 29.51 and 28.25 dB |
+| B | A with TG2 twice as wide | 1.10 mV (ss_hot) | |
+| C | A with a reservoir of W 8 L 8, or none | 1.46 mV (ff_hot), 1.80 mV (ss_hot) | |
+| D | A with a diode of W 2 L 0.5, or W 1 L 1, for a higher drain | 1.41 mV, 2.17 mV (ss_hot, run at ss_hot and ss_cold only) | |
+| E | four units (16 uA), diode at 8 uA, reservoir W 16 L 16 | 1.12 mV (ff_hot) | 29.55 and 28.28 dB |
+| F | E with a reservoir of W 16 L 8 | 1.40 mV (ff_hot) | |
+| G | E with a reservoir of W 24 L 16 (3.3 pF) | 0.87 mV (ff_hot) | 29.55 and 28.29 dB |
+
+A full-scale rising step takes about 100 fC from the drain node, and only the current that the
+diode spares refills it. In attempt A the drain dipped by 70 mV at ss_hot and was still 27 mV low
+when phi2 fell, which left hold1 1.5 mV low through the overlap. A slower diode (D) or a smaller
+reservoir (C, F) leaves more of the dip. Attempt G is the design. On the extraction it reads
+0.63, 1.40, 0.55 and 0.86 mV at tt, ss_cold, ss_hot and ff_hot, and 0.89 and 1.29 mV at sf_cold
+and fs_hot. The remaining error after a step is set by stage 1, whose hold1 reads about 1 mV high
+after a rising step at ff_hot because vbp1 is still recovering, and by the output follower.
+
+Supply rejection is not met. Attempt G reads 26.7, 27.6, 25.4 and 24.9 dB on the extraction at
+tt, ss_cold, ss_hot and ff_hot. On the schematic, an ideal source on SF2's drain, TG2's well and a
+clock generator of its own for phi2 and phi2_b took the tone at tt only from 666 to 646 uV
+(29.8 dB), and at ff_hot from 771 to 751 uV (28.5 dB), so stage 2 now adds little. What remains
+reaches hold1 and vout from other blocks. With only the bias block, the stage-1 and stage-2 source
+units and the output follower on the rippled supply, the tone is 543 uV at tt and 582 uV at
+ff_hot. With only TG1's well and the clock generator on it, it is 338 uV and 493 uV. On the
+extraction, vbp1 and vbp3 follow the ripple about 1% short (208 and 214 uV of 20 mV at tt), so
+the stage-1 and output source currents carry the tone, and the output follower adds about 0.3 mV
+at vout.
