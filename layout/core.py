@@ -1265,7 +1265,7 @@ def draw_top(layout, blocks):
         wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
         drawing.label(MET3, name, (x1 + x2) / 2, track_y)
 
-    # vbp1 on along its track to the stage-2 feed units
+    # vbp1 carried on along its track to the stage-2 feed units
     x1, _ = port(stage1, "vbp1", stage1_x, 0.0)
     x2, y2 = port(stage2, "vbp1", stage2_x, 0.0)
     wire(drawing, MET3, x1, -1.0, x2, -1.0, 0.3)

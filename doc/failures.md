@@ -205,13 +205,14 @@ reservoir (C, F) leaves more of the dip. Attempt G is the design. On the extract
 and fs_hot. The remaining error after a step is set by stage 1, whose hold1 reads about 1 mV high
 after a rising step at ff_hot because vbp1 is still recovering, and by the output follower.
 
-Supply rejection is not met. Attempt G reads 26.7, 27.6, 25.4 and 24.9 dB on the extraction at
-tt, ss_cold, ss_hot and ff_hot. On the schematic, an ideal source on SF2's drain, TG2's well and a
-clock generator of its own for phi2 and phi2_b took the tone at tt only from 666 to 646 uV
-(29.8 dB), and at ff_hot from 771 to 751 uV (28.5 dB), so stage 2 now adds little. What remains
-reaches hold1 and vout from other blocks. With only the bias block, the stage-1 and stage-2 source
-units and the output follower on the rippled supply, the tone is 543 uV at tt and 582 uV at
-ff_hot. With only TG1's well and the clock generator on it, it is 338 uV and 493 uV. On the
-extraction, vbp1 and vbp3 follow the ripple about 1% short (208 and 214 uV of 20 mV at tt), so
-the stage-1 and output source currents carry the tone, and the output follower adds about 0.3 mV
-at vout.
+Supply rejection is not met. Attempt G reads 26.7, 27.6, 25.4 and 24.9 dB on the extraction at tt,
+ss_cold, ss_hot and ff_hot. On the schematic, an ideal source on SF2's drain, TG2's well and a
+clock generator of its own for phi2 and phi2_b took the tone at tt only from 666 to 646 uV (29.8
+dB), and at ff_hot from 771 to 751 uV (28.5 dB), so stage 2 now adds little. What remains reaches
+hold1 and vout from other blocks. With only the bias block, the stage-1 and stage-2 source units
+and the output follower on the rippled supply, the tone is 543 uV at tt and 582 uV at ff_hot. With
+only TG1's well and the clock generator on it, it is 338 uV and 493 uV. With every block on the
+rippled supply but vbp1 and vbp3 made to follow it exactly, it is 387 uV (34.3 dB) at tt and 518 uV
+(31.7 dB) at ff_hot. On the extraction, vbp1 and vbp3 follow the ripple about 1% short (208 and 214
+uV of 20 mV at tt), so the stage-1 and output source currents carry the tone, and the output
+follower adds about 0.3 mV at vout.
