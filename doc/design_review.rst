@@ -7,7 +7,10 @@ keeps each fault they showed, what was changed, and the run or test that now cov
 second reading of the plan added the two rows after the first eleven. A second round, after
 the first circuit met every row at three corners on the schematic, read the circuit as built
 against the corners, the layout and the extraction, and added the rows from the missing slow
-and hot corner on.
+and hot corner on. A third round, once every binding row stood on the extraction, ran the
+extracted circuit outside the project's benches and read the plan for the pseudo-differential
+version and the integration views. It added the last nine rows, of which the last five are for
+the pseudo-differential version, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +173,61 @@ and hot corner on.
      - minor
      - The whole sign-off of every configuration was timed on 8 cores.
      - CI (time in the README)
+   * - The settle figure read low at ss_cold. Its reference for the first sample after the
+       rising step was the read whose own hold saw the falling step, lifted 0.87 mV in the
+       direction of the error, so 2.46 mV of error read as 1.59 mV.
+     - serious
+     - The settle bench holds each level for six samples, and tools/sampled.py refuses a
+       reference read whose next sample has another input.
+     - rows settling and settling_margin; settle tests of tools/sampled.py (a disturbed
+       reference is refused, a long plateau reads the true error)
+   * - Settling at ss_cold had 0.54 mV of real margin. After a rising step vout was still moving
+       when phi2 fell, and its movement coupled back into C2 through SF3's gate.
+     - serious
+     - SF2 draws from a drain node of its own with a reservoir, which also damps the rising
+       approach of stage 2 and the output follower. See doc/failures.md.
+     - row settling_margin (2 mV) at every corner on the extraction; pd_settling later
+   * - Supply ripple reached the held output 21 to 24 dB below the input, mostly through SF2's
+       drain on vdd, and no row covered it.
+     - serious
+     - The supply bench and the row supply_rejection (30 dB). SF2's drain node no longer
+       follows vdd. The remaining tone comes through the bias lines, TG1 and the clock phases,
+       and the attempts on them are in doc/failures.md.
+     - row supply_rejection; pd_supply later
+   * - An SF2 with its body on its own source breaks the level window at ss_cold and sf_cold.
+     - serious
+     - SF2 keeps its body on vss. The second harmonic was attacked through TG1, and the
+       attempts are in doc/failures.md.
+     - rows output_high and saturation_margin, the crossing rows; the sfdr attempts in
+       doc/failures.md
+   * - The pseudo-differential offset limit was referred to the input while its estimate was at
+       the output.
+     - serious
+     - pd_offset_sigma is judged at the outputs, as offset_sigma, at 4 mV.
+     - pd_offset_sigma, when the pseudo-differential version is built
+   * - A power-up figure taken on the difference cannot see a late bias line, which moves both
+       channels alike.
+     - serious
+     - pd_powerup takes each output against its own reference sample and prints the
+       difference beside it.
+     - pd_powerup, when the pseudo-differential version is built
+   * - The planned two-channel rows need about 375 us of two-channel transient, 12 to 16
+       minutes on 8 cores on top of today's sign-off.
+     - serious
+     - SFDR from 64 samples, no mismatch SFDR run, the supply row at one differential input,
+       and a whole CI run timed before the rows are kept.
+     - CI time of the pseudo-differential configuration, when it is built
+   * - An abstract with pins on every label and obstruction only over drawn metal lets chip
+       wiring cross hold1 and hold2.
+     - serious
+     - Pins only for the ports, obstruction on metal 1 to metal 5 over the whole outline, and a
+       test of the project's own that reads the abstract.
+     - the lef check and that test, when the integration views are built
+   * - Some planned pseudo-differential limits could not fail or could not pass: pd_linearity at
+       3 mV passes a dead channel, pd_supply at zero input reads exactly zero, antiphase steps
+       cancel the line kick, and doubled switch loads push the phase skew past 0.1 ns.
+     - minor
+     - pd_linearity at 1 mV, pd_supply at +0.4 V, the pd settle bench also steps common mode,
+       and variant bias and clock cells where the rows need them.
+     - pd_linearity, pd_supply and the pd line and clock rows, when the pseudo-differential
+       version is built
