@@ -68,6 +68,24 @@ def test_unit_mismatch_device_copies_its_cell_device(unit):
     assert model_and_sizes(bench[unit]) == model_and_sizes(cell[name])
 
 
+# each switch load of the clock bench and the track switch device it copies
+SWITCH_LOADS = {
+    "xtg1n": ("cells/vetsample_stage1.spice", "xswitchn"),
+    "xtg1p": ("cells/vetsample_stage1.spice", "xswitchp"),
+    "xtg2n": ("cells/vetsample_stage2.spice", "xswitchn"),
+    "xtg2p": ("cells/vetsample_stage2.spice", "xswitchp"),
+}
+
+
+@pytest.mark.parametrize("load", sorted(SWITCH_LOADS))
+def test_clock_bench_load_copies_its_switch(load):
+    bench = device_lines((ROOT / "benches/clocks.sp").read_text())
+    assert load in bench, f"{load} is missing from the clock bench"
+    path, name = SWITCH_LOADS[load]
+    cell = device_lines((ROOT / path).read_text())
+    assert model_and_sizes(bench[load]) == model_and_sizes(cell[name])
+
+
 def test_size_comparison_sees_a_changed_length():
     unit = "xsource1 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"
     shadow = "xshadow drain gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"

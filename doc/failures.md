@@ -216,3 +216,73 @@ rippled supply but vbp1 and vbp3 made to follow it exactly, it is 387 uV (34.3 d
 (31.7 dB) at ff_hot. On the extraction, vbp1 and vbp3 follow the ripple about 1% short (208 and 214
 uV of 20 mV at tt), so the stage-1 and output source currents carry the tone, and the output
 follower adds about 0.3 mV at vout.
+
+## Stage-1 switch bows the held output with stage 2
+
+The stretch row sfdr missed at every corner with TG1 at nfet W 3 and pfet W 8 (model 47.93 dB
+at tt, 47.38 at ss_cold, 46.43 at ss_hot, 45.03 at ff_hot). The model's stage fits put the
+level-dependent hold step of TG1 at 0.34 to 0.72 mV of bow from the endpoint line, the same way
+as the transfer of stage 2 (0.87 to 1.16 mV). With the planted fault stage1_nfet_only applied in
+a scratch copy, the model bench at ff_hot, where the nfet alone carries hold1, read a hold-step
+bow of 0.02 mV and 47.31 dB, so the convex part of the switch charge comes from the pfet. The
+nfet's charge stops where the nfet turns off inside the range, which bends the step the other
+way.
+
+Three sizings were tried, with stage 2 as it was before its drain node. Every figure comes from the model bench on the extraction
+(`signoff sim signoff/vetsample.toml model --corner CORNER -j 1`), and the sink margin from the
+headroom bench of the crossing configuration at fs_hot on the extraction. Bows are
+input-referred, in the order tt, ss_cold, ss_hot, ff_hot.
+
+| TG1 | Model SFDR (dB) | Transistor SFDR (dB) | linearity_model (mV) | Hold-step bow (mV) | Aperture slope (ns/V) | Sink margin at fs_hot |
+|---|---|---|---|---|---|---|
+| nfet W 3, pfet W 8 (before) | 47.93, 47.38, 46.43, 45.03 | 47.95, 49.29, 46.51, 45.65 | 1.40, 0.96, 1.70, 2.24 | 0.36, 0.34, 0.46, 0.72 | 1.26, 0.91, 1.54, 0.19 | 58.5 mV |
+| 1: nfet W 3, pfet W 4 | 48.96, 47.16, 47.99, 46.35 | 49.43, 48.78, 48.63, 46.97 | 1.03, 0.83, 1.34, 1.94 | -0.04, 0.22, 0.04, 0.35 | 1.67, 1.65, 1.57, -0.12 | 54.5 mV |
+| 2: nfet W 6, pfet W 4 | 53.40, 47.86, 51.66, 47.21 | 54.28, 48.80, 52.61, 46.95 | 0.62, 0.82, 1.02, 1.77 | -0.52, 0.20, -0.35, -0.02 | 1.00, 1.68, 0.50, -0.18 | 44.7 mV |
+| 3: nfet W 4, pfet W 5 | 49.83, 47.75, 48.51, 46.21 | 50.27, 49.29, 49.08, 46.83 | 0.99, 0.87, 1.33, 1.97 | -0.09, 0.25, 0.02, 0.34 | 1.38, 1.36, 1.27, -0.06 | 52.4 mV |
+
+Attempt 1 halved the pfet, which halved the hold-step bow at ff_hot and removed it at tt and
+ss_hot. At ss_cold the nfet is off over the whole range, and the weaker pfet lets the switch open
+earlier at low levels. The aperture slope rose from 0.91 to 1.65 ns/V there, and the second
+harmonic that it adds on the sine outweighed the smaller bow.
+
+Attempt 2 also doubled the nfet. The hold step turned concave at tt, ss_hot and ff_hot, and the
+row was met at tt and ss_hot. The larger nfet charge lowers the held level at the low end of the
+range, however, by about 3.3 mV of the stage-2 sink's margin per um of nfet width at fs_hot, and
+that margin fell to 44.7 mV against the 50 mV of the saturation_margin row. It was not kept.
+
+Attempt 3 met 48 dB at tt and ss_hot and missed at ss_cold (47.75 dB) and ff_hot (46.21 dB).
+At ff_hot stage 2's transfer bows by 1.21 mV on its own, and attempt 2 read only 47.21 dB there
+with the hold step flat, so the rest is outside stage 1. At ss_cold the model reads 1.5 dB below
+the transistors' 64-sample sine. A larger nfet would help at every corner but ss_cold, and needs
+more margin at the stage-2 sink at fs_hot first.
+
+Attempt 3 was not kept. With the stage-2 drain node, SF2 runs at a lower drain voltage and needs
+a little more Vgs, which took the sink margin at fs_hot from 58.5 to 52.1 mV on its own. With
+attempt 3 on top, the crossing configuration's headroom bench read 46.1 mV at fs_hot on the
+extraction, under the 50 mV of the row. TG1 stays at nfet W 3 and pfet W 8, and sfdr stays
+unmet with the figures of the last whole run in the README.
+
+With attempt 3 and the old stage 2 every binding and project row stayed met on the extraction
+(`signoff sim` of each bench at each corner, and `signoff run signoff/vetsample_core.toml` for
+DRC, LVS and settling):
+
+| Row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| function (mV) | 0.625 | 0.928 | 1.302 | 1.499 |
+| linearity (mV) | 0.966 | 0.843 | 1.284 | 1.789 |
+| settling (mV) | 0.945 | 1.893 | 1.188 | 1.201 |
+| saturation_margin (mV) | 240.3 | 105.8 | 155.2 | 96.2 |
+| output_low, output_high (V) | 0.829, 1.120 | 1.175, 1.481 | 0.639, 0.939 | 0.429, 0.696 |
+| powerup (mV) | 1.0e-6 | 5.1e-8 | 2.8e-5 | 1.7e-5 |
+| line_excursion (mV) | 3.908 | 3.459 | 4.708 | 5.450 |
+| model_agreement (mV) | 0.039 | 0.071 | 0.082 | 0.194 |
+| linearity_model (mV) | 0.989 | 0.869 | 1.329 | 1.969 |
+
+Power reads 119.8 uW and noise 396.4 uV (27 C) and 445.0 uV (105 C) at tt. The offset sigma of
+30 samples at tt reads 2.67 mV. At the crossings, sine reads 0.664 mV (sf_cold) and 1.398 mV
+(fs_hot), settling 0.973 and 1.711 mV, saturation margin 93.3 and 52.4 mV, and the highest
+output 1.508 V at sf_cold. Settling at ss_cold against the undisturbed reads of the settle bench
+fell from 2.465 mV with the old switch to 1.893 mV.
+
+The clock bench drives fixed copies of the switches as its phase loads, so a test now checks
+that they equal the devices of stage 1 and stage 2.
