@@ -13,8 +13,8 @@ xdut vdd 0 clk en phi1 phi1_b phi2 phi2_b vetsample_clocks
 * switch loads
 vtrack1 track1 0 1.0
 vtrack2 track2 0 0.4
-xtg1n track1 phi1 track1 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtg1p track1 phi1_b track1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtg1n track1 phi1 track1 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xtg1p track1 phi1_b track1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtg2n track2 phi2 track2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg2p track2 phi2_b track2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

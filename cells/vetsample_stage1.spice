@@ -17,8 +17,10 @@ xsource8 follow vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.
 xfollower vss vin follow follow sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 21.6 um2 for offset, l sets the level window
 
 * track switch
-xswitchn follow phi1 hold1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps at the low end
-xswitchp follow phi1_b hold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 0.8 to 1.5 V, fast track
+* two fingers each, hold1 on the shared middle diffusion. the pfet's hold1 junction sits in the
+* vdd well and couples supply ripple onto the held sample, so it is kept to half a finger pair.
+xswitchn hold1 phi1 follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ helps at the low end
+xswitchp hold1 phi1_b follow vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries 0.8 to 1.5 V, fast track
 
 * hold capacitor, two units
 * C1 is kept small because its charging time adds to the delay at the sampling edge, which the

@@ -674,11 +674,12 @@ def draw_stage1(layout):
 
     # track switch, nfet on the substrate and pfet in the vdd well above it
     switch_x = snap(source_well_right + 2.8)
-    switch_n = mos_row(drawing, switch_x, 10.0, "n", 3.0, 0.15, 1, gate_side="bottom")
-    switch_p = mos_row(drawing, switch_x, 13.75, "p", 8.0, 0.15, 1, gate_side="top")
+    # two fingers each with hold1 in the middle, so little of hold1 lies in the vdd well
+    switch_n = mos_row(drawing, switch_x, 10.0, "n", 1.5, 0.15, 2, gate_side="bottom")
+    switch_p = mos_row(drawing, switch_x, 13.75, "p", 4.0, 0.15, 2, gate_side="top")
     for x in switch_n.columns:
         drawing.box(MET1, x - 0.115, switch_n.top, x + 0.115, switch_p.bottom)
-    follow_x, hold_x = switch_n.columns
+    follow_x, hold_x, follow_end_x = switch_n.columns
 
     # hold capacitor
     sheet_x = snap(switch_p.right + 2.5)
@@ -709,6 +710,8 @@ def draw_stage1(layout):
     via1(drawing, follower_tap_x + TAP_WIDTH / 2, middle)
     via1(drawing, follow_x, switch_n.bottom + 0.9)
     drawing.box(MET2, follow_x - 0.15, middle, follow_x + 0.15, switch_n.bottom + 0.9)
+    via1(drawing, follow_end_x, switch_n.bottom + 0.9)
+    drawing.box(MET2, follow_x, switch_n.bottom + 0.75, follow_end_x, switch_n.bottom + 1.05)
 
     # source units: sources up to vdd, gates down to the vbp1 pin
     sources_up(drawing, source, height - rail)
@@ -728,7 +731,7 @@ def draw_stage1(layout):
 
     # hold1 from the switch, under the capacitor sheet to the right edge
     hold_exit = snap(switch_n.bottom + 2.1)
-    turn_x = snap(hold_x + 0.8)
+    turn_x = snap(follow_end_x + 0.8)
     via1(drawing, hold_x, hold_exit)
     drawing.box(MET2, hold_x - 0.15, hold_exit - 0.15, turn_x + 0.15, hold_exit + 0.15)
     drawing.box(MET2, turn_x - 0.15, hold_y, turn_x + 0.15, hold_exit)
