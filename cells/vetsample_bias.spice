@@ -18,21 +18,24 @@ xdiode1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.6
 xdiode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
 
 * line switches and filters
-* each line passes a wide switch into a gate capacitor. the pair filters the reference and
-* diode noise, and its time constant (a few ns on the pfet lines, about 25 ns on vbn2, which
-* hangs on the 2 uA reference) lets a line kicked by a full-scale step recover inside a sample.
+* each line passes a switch into a gate capacitor. the pair filters the reference and diode
+* noise, and its time constant (a few ns on the pfet lines, about 25 ns on vbn2, which hangs on
+* the 2 uA reference) lets a line kicked by a full-scale step recover inside a sample.
+* the vbp1 and vbp3 switches keep their W/L at the least width and length the rules allow.
+* their channel capacitance hangs on en and en_b, which carry no supply ripple, and holds the
+* lines off the ripple on vdd.
 xswitch2 iref en vbn2 vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ filter resistor, recovers inside a sample
 xpark2 vbn2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sinks off
 xfilter2 vss vbn2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ line capacitor
 
-xswitch1n pgate en vbp1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ filter resistor, recovers inside a sample
-xswitch1p pgate en_b vbp1 vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ filter resistor
+xswitch1n pgate en vbp1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ filter resistor, recovers inside a sample
+xswitch1p pgate en_b vbp1 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ filter resistor
 xpark1 vbp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sources off
-xfilter1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ line capacitor
+xfilter1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=10 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ line capacitor on vdd, tripled for supply rejection, larger slows power-up
 
-xswitch3n pgate en vbp3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ filter resistor, vout kicks this line less
-xswitch3p pgate en_b vbp3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ filter resistor
+xswitch3n pgate en vbp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter resistor, vout kicks this line less
+xswitch3p pgate en_b vbp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter resistor
 xpark3 vbp3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds source off
-xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ line capacitor
+xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=10 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ line capacitor on vdd, tripled for supply rejection, larger slows power-up
 
 .ends

@@ -374,12 +374,14 @@ def draw_bias(layout):
     mirror_units = 4
     diode = (16, 1, 2)
     diode_units = 2
-    switch = {1: (4.2, 1, 1), 2: (4.2, 1, 1), 3: (1.26, 1, 1)}
+    switch = {1: (0.63, 0.15, 1), 2: (4.2, 1, 1), 3: (0.42, 0.33, 1)}
     park = (0.42, 0.15, 1)
     inverter = (0.42, 0.15, 1)
-    filter_cap = {1: (10, 10, 1), 2: (10, 10, 1), 3: (10, 10, 1)}
+    filter_cap = {1: (30, 10, 3), 2: (10, 10, 1), 3: (30, 10, 3)}
 
     space = 0.7
+    gate_tab = 0.5
+    tab_room = 0.9
     well_margin = 0.4
     ndiff_to_well = 0.5
 
@@ -408,22 +410,24 @@ def draw_bias(layout):
     ntap_y = snap(upper_top + 0.9)
     top = snap(upper_top + 1.55)
 
-    # upper band, left well: inverter, line 1
+    # upper band, left well: line 1 capacitor, inverter, line 1
+    # the pfet line capacitors sit at the two ends of the cell, so the en, pgate and en_b trunks
+    # stay short and couple less to pgate
     well_left = 1.6
     x = snap(well_left + well_margin)
+    filter1 = place(x, upper, "p", filter_cap[1], gate_side="bottom")
+    x = snap(filter1.right + space)
     inverter_p = place(x, upper, "p", inverter, gate_side="bottom")
     x = snap(inverter_p.right + space)
     switch1_p = place(x, upper, "p", switch[1], gate_side="bottom")
-    x = snap(switch1_p.right + space)
+    x = snap(switch1_p.right + space + tab_room)
     park1 = place(x, upper, "p", park, gate_side="bottom", first="drain")
-    x = snap(park1.right + space)
-    filter1 = place(x, upper, "p", filter_cap[1], gate_side="bottom")
-    well_left_end = snap(filter1.right + well_margin)
+    well_left_end = snap(park1.right + well_margin)
 
     # lower band: inverter, line switches, reference and mirror row
     inverter_n = place(inverter_p.left, snap(mirror_top - inverter[0] / inverter[2]), "n", inverter)
     switch1_n = place(switch1_p.left, snap(mirror_top - switch[1][0] / switch[1][2]), "n", switch[1])
-    mirror_x = snap(switch1_n.right + space)
+    mirror_x = snap(switch1_n.right + space + tab_room)
     mirror = place(mirror_x, lower, "n", unit, units=mirror_units + 1, dummies=1)
 
     # substrate gap between the wells: line 2
@@ -434,24 +438,27 @@ def draw_bias(layout):
     x = snap(park2.right + space)
     filter2 = place(x, upper, "n", filter_cap[2])
 
-    # upper band, right well: line 3 and the diode row, with switch 3 clear of the mirror row
-    line3_span = bias_width(filter_cap[3]) + bias_width(park) + 2 * space
+    # upper band, right well: line 3 clear of the mirror row, the diode row, the line 3 capacitor
+    line3_span = bias_width(park) + space
     well_right = max(snap(filter2.right + ndiff_to_well), snap(mirror.right + space - line3_span - well_margin))
     x = snap(well_right + well_margin)
-    filter3 = place(x, upper, "p", filter_cap[3], gate_side="bottom")
-    x = snap(filter3.right + space)
     park3 = place(x, upper, "p", park, gate_side="bottom")
     x = snap(park3.right + space)
     switch3_p = place(x, upper, "p", switch[3], gate_side="bottom", first="drain")
-    x = snap(switch3_p.right + space)
+    x = snap(switch3_p.right + space + tab_room)
     diodes = place(x, upper, "p", diode, units=diode_units, dummies=1, gate_side="bottom")
-    well_right_end = snap(diodes.right + well_margin)
+    x = snap(diodes.right + space)
+    filter3 = place(x, upper, "p", filter_cap[3], gate_side="bottom")
+    well_right_end = snap(filter3.right + well_margin)
     switch3_n = place(switch3_p.left, snap(mirror_top - switch[3][0] / switch[3][2]), "n", switch[3], first="drain")
     width = snap(well_right_end + 0.6)
 
     # wells and taps
-    drawing.box(NWELL, well_left, snap(upper - well_margin), well_left_end, snap(top - 0.05))
-    drawing.box(NWELL, well_right, snap(upper - well_margin), well_right_end, snap(top - 0.05))
+    # the wells reach under the gate straps of the pfet rows, so the long straps of the line
+    # capacitors face vdd rather than the substrate
+    well_bottom = snap(upper - 0.9)
+    drawing.box(NWELL, well_left, well_bottom, well_left_end, snap(top - 0.05))
+    drawing.box(NWELL, well_right, well_bottom, well_right_end, snap(top - 0.05))
     tap_row(drawing, well_left + well_margin, well_left_end - well_margin, ntap_y, "n")
     tap_row(drawing, well_right + well_margin, well_right_end - well_margin, ntap_y, "n")
     tap_row(drawing, 0.3, width - 0.3, 0.195, "p")
@@ -496,19 +503,24 @@ def draw_bias(layout):
     # transmission gates from pgate onto lines 1 and 3
     line_x = {}
     for name, low, high in (("vbp1", switch1_n, switch1_p), ("vbp3", switch3_n, switch3_p)):
+        # via pads on columns closer than 0.46 are staggered to keep their met2 apart
+        stagger = 0.2 if low.columns[1] - low.columns[0] < 0.46 else 0
         for x, kind in zip(low.columns, low.kinds):
-            via1(drawing, x, middle(low))
-            via1(drawing, x, middle(high))
+            shift = stagger if kind == "source" else -stagger
+            via1(drawing, x, middle(low) + shift)
+            via1(drawing, x, middle(high) + shift)
             if kind == "source":
-                bias_vertical(drawing, MET2, x, middle(low), middle(high))
+                bias_vertical(drawing, MET2, x, middle(low) + shift, middle(high) + shift)
                 via2(drawing, x, trunk_pgate)
                 trunks[trunk_pgate].append(x)
             else:
-                bias_vertical(drawing, MET2, x, middle(low), max(line_y, middle(high)))
+                bias_vertical(drawing, MET2, x, middle(low) + shift, max(line_y, middle(high) + shift))
                 line_x[name] = x
-        centre = gate_centre(low)
-        drop(centre, low.gate_y, trunk_en)
-        drop(centre, high.gate_y, trunk_en_b)
+        # the short gates leave no room between the columns, so each gate drops beside its row
+        tab = snap(low.right + gate_tab)
+        for row, trunk in ((low, trunk_en), (high, trunk_en_b)):
+            drawing.box(MET1, row.gates[0][0], row.gate_y - 0.145, tab + 0.13, row.gate_y + 0.145)
+            drop(tab, row.gate_y, trunk)
 
     # park devices pull lines 1 and 3 to vdd in power-down
     for name, row in (("vbp1", park1), ("vbp3", park3)):
@@ -523,7 +535,7 @@ def draw_bias(layout):
 
     # filter capacitors of lines 1 and 3, each line taken up over its own capacitor to its pin
     for name, row, tap_x in (("vbp1", filter1, snap(filter1.gates[0][0] + 0.5)),
-                             ("vbp3", filter3, snap(filter3.gates[-1][1] - 0.5))):
+                             ("vbp3", filter3, snap(filter3.gates[0][0] + 0.5))):
         for x in row.columns:
             to_vdd(x, row.top)
         via1(drawing, tap_x, row.gate_y)
@@ -1253,11 +1265,16 @@ def draw_top(layout, blocks):
     drawing.label(MET2, "hold2", output_x - gap / 2, hold2_y)
 
     # bias lines up from the bias block, each on its own met3 track
-    for track, (name, block, block_x, block_y) in enumerate((
-            ("vbp1", stage1, stage1_x, 0.0), ("vbn2", stage2, stage2_x, 0.0), ("vbp3", output, output_x, output_y))):
+    # vbp1 and vbp3 run over a vdd plate, because wiring capacitance from a pfet line to any net
+    # but vdd holds the line off the supply ripple
+    line_tracks = {"vbp1": -1.5, "vbp3": -2.2, "vbn2": -3.3}
+    track_ends = []
+    for name, block, block_x, block_y in (
+            ("vbp1", stage1, stage1_x, 0.0), ("vbn2", stage2, stage2_x, 0.0), ("vbp3", output, output_x, output_y)):
         x1, y1 = port(bias, name, edge, bias_y)
         x2, y2 = port(block, name, block_x, block_y)
-        track_y = snap(-1.0 - track)
+        track_y = line_tracks[name]
+        track_ends.append((name, x1, x2))
         wire(drawing, MET2, x1, y1, x1, track_y, 0.3)
         via2(drawing, x1, track_y)
         wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
@@ -1268,9 +1285,18 @@ def draw_top(layout, blocks):
     # vbp1 carried on along its track to the stage-2 feed units
     x1, _ = port(stage1, "vbp1", stage1_x, 0.0)
     x2, y2 = port(stage2, "vbp1", stage2_x, 0.0)
-    wire(drawing, MET3, x1, -1.0, x2, -1.0, 0.3)
-    via2(drawing, x2, -1.0)
-    wire(drawing, MET2, x2, -1.0, x2, y2, 0.3)
+    track_y = line_tracks["vbp1"]
+    wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
+    via2(drawing, x2, track_y)
+    wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
+
+    # vdd plate under the pfet lines, and up under the vbp3 riser to the raised output follower
+    vdd_x = 1.7
+    line_right = max(max(x1, x2) for _, x1, x2 in track_ends)
+    drawing.box(MET1, 1.3, -2.9, snap(line_right + 1.0), -0.3)
+    stack_to_met4(drawing, vdd_x, -1.7)
+    riser_x = next(x2 for name, _, x2 in track_ends if name == "vbp3")
+    drawing.box(MET1, riser_x - 0.6, -0.3, riser_x + 0.6, snap(output_y - 0.4))
 
     # clock channel above the signal row, over a vss shield
     shield_y = 25.45
@@ -1304,7 +1330,6 @@ def draw_top(layout, blocks):
     drawing.pin(MET1, "vss", 0.3, 1.0, 1.0, 2.0)
 
     # vdd up the left side on met4
-    vdd_x = 1.7
     _, _, y1, _, y2 = bias.ports["vdd"]
     low = bias_y + (y1 + y2) / 2
     _, _, y1, _, y2 = clocks.ports["vdd"]

@@ -216,3 +216,74 @@ rippled supply but vbp1 and vbp3 made to follow it exactly, it is 387 uV (34.3 d
 (31.7 dB) at ff_hot. On the extraction, vbp1 and vbp3 follow the ripple about 1% short (208 and 214
 uV of 20 mV at tt), so the stage-1 and output source currents carry the tone, and the output
 follower adds about 0.3 mV at vout.
+
+## Bias lines short of the supply ripple
+
+With stage 2 on a drain node of its own, supply rejection read 26.7, 27.6, 25.4 and 24.9 dB on
+the extraction at tt, ss_cold, ss_hot and ff_hot, against the project's own 30 dB. The tone came
+from vbp1 and vbp3, which fell about 1% short of the ripple on vdd. An AC probe of the schematic at
+ff_hot (vdd with ac 1, clk held low, en high, input 0.4 V) put pgate 0.59% short at 1 kHz and 1.06%
+short at 1.09 MHz, and vbp1 1.16% short. Two causes were found. The in-phase part is the output
+conductance of the nfet mirror. The quadrature part is capacitance from pgate and the lines to
+nets that carry no ripple, and on the schematic the largest share was the channel of the L 1 line
+switches, whose gates sit on en and en_b. Replacing those switches with ideal 10 kOhm resistors in
+the probe (mirror cascoded) took vbp1 from 0.85% to 0.34% at 1.09 MHz. On the extraction the wiring
+adds about as much again: each pfet line carried about 14 fF to vss, and vbp1 carries 8.4 fF to the
+stage-1 follower output and 4.2 fF to the stage-2 drain node inside those blocks.
+
+The attempts, each with the supply bench at tt, ss_cold, ss_hot and ff_hot:
+
+| Attempt | Change | Schematic (dB) | Extraction (dB) |
+|---|---|---|---|
+| A | line switches of vbp1 and vbp3 at W 0.63 L 0.15 and W 0.42 L 0.33, the W/L of before | 31.26, 31.63, 30.87, 31.18 | 27.93, 28.57, 26.48, 26.97 |
+| B | A with the four mirror units cascoded (nfet W 8 L 0.5, gate on an ideal 1.0 V) | 32.72 at tt, 30.18 at ff_hot | |
+| C | A with a vdd plate under vbp1 and vbp3 at the top level | | 28.23, 28.79, 26.93, 27.37 |
+| D | C with the pfet line capacitors at W 30 L 10 | | 28.41, 28.84, 27.41, 27.68 |
+| E | D with the line capacitors at the two ends of the bias cell, the wells under the gate straps and the line tracks further from the stage rails | | 29.04, 29.32, 28.16, 28.44 |
+
+The schematic figures of A were run with the junction areas of the old switches. B was worse than A
+at ff_hot and was not kept. Attempt E is the design. It misses 30 dB by 0.96, 0.68, 1.84 and 1.56 dB
+on the extraction. In attempt D the wider capacitors stretched the en, pgate and en_b trunks across
+the cell, and the coupling of pgate to en and en_b rose from 5 to 9 fF each. E places the capacitors
+at the ends, which brought it to 4 fF each.
+
+Other changes were tried on copies of the netlists and not kept:
+
+- A cascode gate on iref itself left the mirror units in triode, and the supply current at ff_hot
+  fell from 73 to 43 uA (schematic probe).
+- A cascode replica stacked on the reference raised the iref pin from 0.53 to 1.15 V at ff_hot, which
+  the controller's source from vdd would have to reach (schematic probe).
+- A 12 uA pfet diode (three units, 1:6 mirror) left the 1 kHz deficit at 0.71% at tt and raised it
+  at 1.09 MHz from 0.84% to 0.89% (schematic probe), and it costs 7.2 uW.
+- An ideal cascode on the mirror in the extraction of C moved the figure by +0.76, +0.5 and -0.15 dB
+  at tt, ss_hot and ff_hot.
+- Line switches two or four times wider moved the figure at ss_hot by +0.2 dB (extraction of E).
+- Line capacitors five times the first size put the power-up error at ss_cold at 10.4 mV (extraction
+  of C), against 0.29 mV for three times the first size.
+
+In the extraction of E at ss_hot, 1 uF from vbp1 and vbp3 to vdd gives 37.7 dB, and moving every
+wiring capacitance of pgate, vbp1 and vbp3 onto vdd gives 32.7 dB, so the wiring is most of what
+remains. About 24 fF of it lies in the stage blocks and the output follower (8.4 fF to the stage-1
+follower output, 4.2 fF to the stage-2 drain node, 3.2 fF to vout and 8 fF to vss), about 23 fF on
+the lines in the bias cell and the top level, and 15 fF on pgate in the bias cell. With E the
+other rows read as follows on the extraction (`signoff sim` of each bench, tt, ss_cold, ss_hot and
+ff_hot unless named):
+
+| Bench | Figure | Worst | Values |
+|---|---|---|---|
+| powerup | error | 0.51 mV (sf_cold) | 0.0026, 0.327, 0.129, 0.0013 mV, 0.510 mV at sf_cold, 0.358 mV at fs_hot |
+| settle | error | 1.09 mV (ss_hot) | 0.189, 0.954, 1.089, 0.460 mV |
+| settle | line excursion | 5.56 mV (ff_hot) | 3.90, 3.45, 4.71, 5.56 mV |
+| sine | fit error | 1.65 mV (ss_hot) | 0.855, 1.018, 1.650, 1.101 mV |
+| ramp | INL | 1.79 mV (ff_hot) | 1.265, 0.870, 1.449, 1.788 mV |
+| headroom | saturation margin | 52.0 mV (fs_hot) | 239.8, 105.8, 154.2, 98.4 mV, 93.2 mV at sf_cold, 52.0 mV at fs_hot |
+| headroom | output low, high | 0.408 V (fs_hot), 1.514 V (sf_cold) | |
+| power | supply power, tt | 134.71 uW | |
+| noise | estimate, tt | 418.4 uV (105 C) | 373.0 uV at 27 C |
+| powerdown | supply current, ff_hot | 1.15 nA | |
+| offset | sigma of 30 samples, tt | 2.99 mV | |
+
+The wider capacitors cost the power-up row most of its margin (0.51 mV at sf_cold against under
+0.001 mV before), because the parked lines must slew about 0.8 V on the 8 uA of the diode branch.
+The headroom bench reads the mirror's margin from pgate and iref, so a cascoded mirror would need a
+shadow of its own there. The bias cell is now 109.5 by 20.6 um.
