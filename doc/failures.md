@@ -265,9 +265,14 @@ In the extraction of E at ss_hot, 1 uF from vbp1 and vbp3 to vdd gives 37.7 dB, 
 wiring capacitance of pgate, vbp1 and vbp3 onto vdd gives 32.7 dB, so the wiring is most of what
 remains. About 24 fF of it lies in the stage blocks and the output follower (8.4 fF to the stage-1
 follower output, 4.2 fF to the stage-2 drain node, 3.2 fF to vout and 8 fF to vss), about 23 fF on
-the lines in the bias cell and the top level, and 15 fF on pgate in the bias cell. With E the
-other rows read as follows on the extraction (`signoff sim` of each bench, tt, ss_cold, ss_hot and
-ff_hot unless named):
+the lines in the bias cell and the top level, and 15 fF on pgate in the bias cell. Moving onto vdd
+only what lies in the bias cell and the top level gives 30.7 dB at ss_hot and 30.9 dB at ff_hot, so
+the drawing of the bias block and its lines alone cannot reach 30 dB with margin. A lower impedance
+at pgate than the diode's, or less capacitance on the lines inside the stage blocks, is still
+needed.
+
+With E the other rows read as follows on the extraction (`signoff sim` of each bench, at tt,
+ss_cold, ss_hot and ff_hot unless named):
 
 | Bench | Figure | Worst | Values |
 |---|---|---|---|
@@ -285,5 +290,8 @@ ff_hot unless named):
 
 The wider capacitors cost the power-up row most of its margin (0.51 mV at sf_cold against under
 0.001 mV before), because the parked lines must slew about 0.8 V on the 8 uA of the diode branch.
+The two stage-2 circuit faults still fail the settling row at every corner (stage2_sink_quarter
+44.3 to 87.3 mV, stage2_gates_swapped 218.6 to 242.9 mV), and the planted layout fault is still
+caught by the drawn-core configuration.
 The headroom bench reads the mirror's margin from pgate and iref, so a cascoded mirror would need a
 shadow of its own there. The bias cell is now 109.5 by 20.6 um.
