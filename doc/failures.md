@@ -365,3 +365,25 @@ The two stage-2 circuit faults still fail the settling row at every corner (stag
 caught by the drawn-core configuration.
 The headroom bench reads the mirror's margin from pgate and iref, so a cascoded mirror would need a
 shadow of its own there. The bias cell is now 109.5 by 20.6 um.
+
+## Supply ripple through TG1's hold1 junction
+
+The pfet of TG1 sits in the vdd well, so its hold1 diffusion couples the ripple on vdd onto hold1
+while stage 1 holds, and its share of the tone was 0.25 to 0.42 mV on hold1 at the sampling edge on
+the schematic. TG1 now has two fingers in each device, with hold1 on the shared middle diffusion,
+which halves that junction at the same widths. On the schematic with the stage-2 drain node and the
+old bias lines the supply bench read 30.55 dB at tt, 29.60 dB at ss_hot and 29.13 dB at ff_hot,
+against 29.55, 28.74 and 28.29 dB with one finger. A narrower nfet (W 2) gained another 0.3 dB at
+ff_hot but lost 0.2 dB at tt and ss_hot and was not kept. On the extraction the two fingers gained
+0.6 dB at tt and 0.45 dB at ff_hot, and the sine, ramp, settle and headroom benches stayed met
+(sine 1.72 mV and ramp 1.78 mV at ff_hot, settling 1.41 mV at ss_cold, sink margin 52.1 mV at
+fs_hot).
+
+With the stage-2 drain node, the bias lines of the note above and the two-finger TG1 together, the
+supply bench reads 29.80, 30.06, 28.80 and 29.20 dB on the extraction at tt, ss_cold, ss_hot and
+ff_hot (`signoff sim` of the supply bench at each corner). supply_rejection stays unmet, short by
+0.2 to 1.2 dB, after these three attempts (stage 2, the bias lines, TG1). At ss_hot the largest
+share left is the output follower: vout less hold2 carries 0.31 mV of the 0.55 mV tone at the
+reads, because vbp3 falls 1.5% short of the ripple and the output source current follows it.
+The bench drives en and clk from clean sources, so the line switches, whose gates sit on en and
+en_b, see no ripple on their gates. A controller whose en carries the same ripple was not run.
