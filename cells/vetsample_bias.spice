@@ -31,11 +31,11 @@ xfilter2 vss vbn2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 xswitch1n pgate en vbp1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ filter resistor, recovers inside a sample
 xswitch1p pgate en_b vbp1 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ filter resistor
 xpark1 vbp1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sources off
-xfilter1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=10 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ line capacitor on vdd, tripled for supply rejection, larger slows power-up
+xfilter1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ line capacitor, twice the vbn2 one for supply rejection, three times slowed the release from power-down
 
 xswitch3n pgate en vbp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter resistor, vout kicks this line less
 xswitch3p pgate en_b vbp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ filter resistor
 xpark3 vbp3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds source off
-xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=10 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ line capacitor on vdd, tripled for supply rejection, larger slows power-up
+xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ line capacitor, twice the vbn2 one for supply rejection, three times slowed the release from power-down
 
 .ends

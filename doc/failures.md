@@ -387,3 +387,17 @@ share left is the output follower: vout less hold2 carries 0.31 mV of the 0.55 m
 reads, because vbp3 falls 1.5% short of the ripple and the output source current follows it.
 The bench drives en and clk from clean sources, so the line switches, whose gates sit on en and
 en_b, see no ripple on their gates. A controller whose en carries the same ripple was not run.
+
+## Release from power-down with the tripled line capacitors
+
+The bench's own release met the powerup row with the tripled pfet line capacitors (0.34 mV at
+ss_cold in the whole CI run of commit b3dce4d), but `make releases` on the same cells put the
+release on the rising edge of clk at 2.99 mV at ss_cold, against 3 mV. The parked lines slew
+about 0.8 V on the 8 uA of the diode branch, and three times the capacitance left them short of
+their final value after 1 us at that phase. The pfet line capacitors are now twice the vbn2
+capacitor (W 20 L 10). The worst of the eight releases then reads 0.095 mV at ss_cold and
+0.143 mV at sf_cold, and the supply bench reads 29.40, 29.81, 28.16 and 28.64 dB at tt, ss_cold,
+ss_hot and ff_hot on the extraction, against 29.80, 30.06, 28.80 and 29.20 dB with the tripled
+capacitors and 29.12, 29.65, 27.68 and 28.21 dB with the original ones (`signoff sim` at each
+corner). The power-up margin was kept over 0.6 dB of supply rejection, which is unmet either way.
+
