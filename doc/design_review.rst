@@ -191,8 +191,9 @@ the pseudo-differential version, which is not built yet.
        drain on vdd, and no row covered it.
      - serious
      - The supply bench and the row supply_rejection (30 dB). SF2's drain node no longer
-       follows vdd. The remaining tone comes through the bias lines, TG1 and the clock phases,
-       and the attempts on them are in doc/failures.md.
+       follows vdd. The bias lines follow the supply more closely and TG1's hold1 junction in the
+       vdd well is halved. After those three attempts the row is missed on the extraction by 0.2
+       to 1.8 dB and stands in signoff/pending (doc/failures.md).
      - row supply_rejection; pd_supply later
    * - An SF2 with its body on its own source breaks the level window at ss_cold and sf_cold.
      - serious

@@ -9,7 +9,9 @@ tracking delay, settling, noise, mismatch spread and recovery from power-down.
 The signal path is the two-stage cascaded source-follower track-and-hold (Kumar and Kumar,
 "Optimization Techniques for Source Follower Based Track-and-Hold Circuit for High Speed
 Wireless Communication", section 3.5). The first stage holds while the second tracks, so the
-second stage always sees a constant input and settles monotonically. The published circuit ran
+second stage always sees a constant input and settles monotonically. SF2 draws from a drain node
+of its own rather than from vdd, so supply ripple does not reach the floating hold1 through its
+gate-drain overlap. The published circuit ran
 at 1 GS/s into 10 pF. Here the bias currents are scaled to the rate, the hold capacitors are
 cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates. vetsample has no
 logic, so it has no RTL flow. The datasheet (doc/datasheet.md) is the reference manual for
@@ -18,67 +20,84 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 ```
             20 kOhm         stage 1                        stage 2                      output
   source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
-                               | vbp1              phi1  | C1    | vbn2  phi2  | C2      | vbp3
+                               | vbp1              phi1  | C1    | drain node  | C2      | vbp3
+                               |                         |       | (vbp1 feed, shunt, reservoir)
+                               |                         |       | vbn2  phi2  |         |
   iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit 0f12521 (`bash .ci/run` in
-a fresh clone with an empty HOME, 1559 s on 8 cores), which ran `signoff run` on every
-configuration in signoff/. All three configurations ended SIGNOFF PASS. signoff/pending holds
-only the stretch row sfdr, which is unmet and gates nothing. Every bench that instantiates vetsample simulated the flat extraction of the drawn top
-cell, and the noise bench and the model bench's block simulations the extractions of the blocks
-alone. The levels bench, which no row uses, was not run. The schematic figures come from `signoff sim` of each bench
-at each corner on the cells of commit 51b42f5, which have the same devices as this release. That
-run put back the output follower's estimated loads, so the schematic carried the estimated wire
-loads of stage 1, the output follower and the top level and the n-well estimates of SF1 and SF3.
-Only the three small wire loads of the bias block were already gone with its drawing. The noise
-figure is an estimate from .noise plus the kT/C of both hold capacitors. The linearity, sine and
-model figures are referred to the input (their deviation is divided by the fitted gain when that
-gain is below one), so they read directly against half an LSB of the input window.
+The extracted and model figures come from the whole CI run of commit f3eddda (`bash .ci/run` in a
+fresh clone with an empty HOME, 706 s on 8 cores), which ran `signoff run` on every configuration
+in signoff/. The drawn-core and crossing configurations ended SIGNOFF PASS. signoff/vetsample.toml
+ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
+signoff/pending with its best figure. The stretch row sfdr is unmet at ff_hot and is listed there
+too. Every binding row of the specification is met. Every bench that instantiates vetsample
+simulated the flat extraction of the drawn top cell, and the noise bench and the model bench's
+block simulations the extractions of the blocks alone. The levels bench, which no row uses, was
+not run. The schematic figures come from `signoff sim --schematic` of each bench at each corner
+on the same commit. Every block is drawn, so the schematic carries no wire loads or n-well
+estimates. The noise figure is an estimate from .noise plus the kT/C of both hold capacitors. The
+linearity, sine, supply and model figures are referred to the input (divided by the fitted gain
+when that gain is below one), so they read directly against half an LSB of the input window.
 
 | Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| power | at most 150 uW | 119.85 | tt | | 115.9 | met on the extraction |
-| linearity | at most 3 mV | 2.014 | ff_hot | 0.969 to 2.014 | 2.484 (ff_hot) | met on the extraction |
-| settling | at most 3 mV | 1.592 | ss_cold | 0.942 to 1.592 | 1.200 (ss_cold) | met on the extraction |
-| noise | at most 600 uV | 443.9 | tt, 105 C | 395.1 to 443.9 | 472.2 (105 C) | met on the extraction (estimate) |
-| offset_sigma | at most 4 mV | 3.329 | tt, sigma of 30 samples | | 3.14 | met on the extraction |
-| powerup | at most 3 mV | 1.7e-05 | ff_hot | 5.1e-08 to 1.7e-05 | 2.9e-06 | met on the extraction |
-| saturation_margin | at least 50 mV | 105.8 | ss_cold | 105.8 to 245.4 | 104.0 (ff_hot) | met on the extraction |
-| output_low | at least 0.3 V | 0.437 | ff_hot | 0.437 to 1.180 | 0.436 | met on the extraction |
-| output_high | at most 1.55 V | 1.491 | ss_cold | 0.707 to 1.491 | 1.491 | met on the extraction |
-| function_typical | at most 3.125 mV | 1.145 | tt | | 1.409 | met on the extraction |
-| function | at most 3.125 mV | 1.729 | ff_hot | 0.833 to 1.729 | 1.857 (ss_hot) | met on the extraction |
-| model_agreement | at most 0.5 mV | 0.230 | ff_hot | 0.035 to 0.230 | | met, model against the extraction |
-| linearity_model | at most 3 mV | 2.240 | ff_hot | 0.957 to 2.240 | | met on the model |
-| sfdr | at least 48 dB | 45.03 | ff_hot | 45.03 to 47.93 | | missed on the model at every corner (stretch) |
-| powerdown_current | at most 100 nA | 1.708 | ff_hot | | 1.43 | met on the extraction (stretch) |
-| offset | no limit | 582.4 mV | tt | 171.7 to 935.5 | | measured on the extraction (stretch) |
-| gain | no limit | 0.736 V/V | tt | 0.674 to 0.776 | | measured on the extraction (stretch) |
-| area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 1188, 1730, 1575, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
-| line_excursion | at most 8 mV | 5.406 | ff_hot | 3.464 to 5.406 | 4.19 (ff_hot) | met on the extraction |
-| phase_gap | at least 0.5 ns | 2.836 | ff_hot | 2.836 to 4.493 | | met on the extraction |
-| phase_gap_release | at least 0.5 ns | 2.687 | ff_hot | 2.687 to 4.097 | | met on the extraction |
-| phase_skew | at most 0.1 ns | 0.072 | ss_cold | 0.031 to 0.072 | | met on the extraction |
+| power | at most 150 uW | 134.72 | tt | | 129.93 | met on the extraction |
+| linearity | at most 3 mV | 1.775 | ff_hot | 0.853 to 1.775 | 2.056 (ff_hot) | met on the extraction |
+| settling | at most 3 mV | 1.104 | ss_cold | 0.221 to 1.104 | 0.764 (ff_hot) | met on the extraction |
+| noise | at most 600 uV | 427.9 | tt, 105 C | 380.9 to 427.9 | 408.7 (27 C) | met on the extraction (estimate) |
+| offset_sigma | at most 4 mV | 2.898 | tt, sigma of 30 samples | | 2.89 | met on the extraction |
+| powerup | at most 3 mV | 0.0049 | ss_cold | 1.9e-05 to 0.0049 | 0.0012 (ss_hot) | met on the extraction |
+| saturation_margin | at least 50 mV | 98.7 | ff_hot | 98.7 to 239.8 | 97.1 (ff_hot) | met on the extraction |
+| output_low | at least 0.3 V | 0.431 | ff_hot | 0.431 to 1.177 | 0.430 | met on the extraction |
+| output_high | at most 1.55 V | 1.487 | ss_cold | 0.699 to 1.487 | 1.488 | met on the extraction |
+| function_typical | at most 3.125 mV | 0.900 | tt | | 1.365 | met on the extraction |
+| function | at most 3.125 mV | 1.526 | ff_hot | 0.725 to 1.526 | 1.855 (ss_hot) | met on the extraction |
+| model_agreement | at most 0.5 mV | 0.264 | ff_hot | 0.029 to 0.264 | | met, model against the extraction |
+| linearity_model | at most 3 mV | 2.025 | ff_hot | 0.850 to 2.025 | | met on the model |
+| sfdr | at least 48 dB | 45.96 | ff_hot | 45.96 to 49.07 | | missed on the model at ff_hot (stretch) |
+| powerdown_current | at most 100 nA | 1.140 | ff_hot | | | met on the extraction (stretch) |
+| offset | no limit | 577.4 mV | tt | 165.2 to 931.7 | | measured on the extraction (stretch) |
+| gain | no limit | 0.734 V/V | tt | 0.671 to 0.774 | | measured on the extraction (stretch) |
+| area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 1827, 1741, 1650, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
+| settling_margin | at most 2 mV | 1.104 | ss_cold | 0.221 to 1.104 | 0.764 (ff_hot) | met on the extraction |
+| supply_rejection | at least 30 dB | 28.16 | ss_hot | 28.16 to 29.81 | 32.84 (ss_hot) | missed on the extraction, pending |
+| line_excursion | at most 8 mV | 5.553 | ff_hot | 3.449 to 5.553 | 4.360 (ff_hot) | met on the extraction |
+| phase_gap | at least 0.5 ns | 2.837 | ff_hot | 2.837 to 4.493 | 1.796 (tt) | met on the extraction |
+| phase_gap_release | at least 0.5 ns | 2.687 | ff_hot | 2.687 to 4.097 | 1.695 (tt) | met on the extraction |
+| phase_skew | at most 0.1 ns | 0.072 | ss_cold | 0.031 to 0.072 | 0.026 (ss_hot) | met on the extraction |
 
 The corners are tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 105 C) and ff_hot (ff,
-1.89 V, 105 C), with the passives high at the slow corners and low at ff_hot. The last four rows
-are the project's own. line_excursion bounds the kick of a full-scale step on the bias lines. It
-is read at the settle bench's reads, and its largest value falls on vbn2 at the read whose stage-2
-hold sees the step, where vout does not depend on that line. What the lines leave on the held
-output is judged by the settling row. The clock rows judge the clock generator into its switch
-loads. The whole circuit is 165.6 by 62.6 um (10360 um2, bounding box of the top cell).
+1.89 V, 105 C), with the passives high at the slow corners and low at ff_hot. The last six rows
+are the project's own. settling_margin holds the settle figure at 2 mV, so that the difference of
+a pseudo-differential pair, which adds a rising and a falling error, still has room. The settle
+bench holds each level for six samples, so every reference read is undisturbed. supply_rejection
+is 20 mV peak of ripple at 1.09 MHz on vdd over the tone of the held output referred to the
+input, with the input at 0.4 V and en and clk from clean drivers. line_excursion bounds the kick
+of a full-scale step on the bias lines, read at the settle bench's reads. The clock rows judge
+the clock generator into its switch loads. The whole circuit is 169.0 by 62.6 um (10575 um2,
+bounding box of the top cell).
+
+supply_rejection is missed by 0.2 to 1.8 dB on the extraction, while the schematic reads 32.8 to
+33.2 dB. Three attempts are recorded in doc/failures.md: SF2 on a drain node of its own (from
+21.4 to 24.9 dB at ff_hot), bias lines that follow the supply (short line switches, larger pfet
+line capacitors, a vdd plate under the line tracks), and a two-finger TG1 whose hold1 junction in
+the vdd well is halved. Most of the remaining tone is the output source current, because vbp3
+falls about 1.5% short of the ripple through the wiring and gate capacitance that the line meets
+in the stage blocks. Pfet line capacitors three times the vbn2 one reached 29.80, 30.06, 28.80 and
+29.20 dB, but left the release from power-down at 2.99 mV at ss_cold for one phase of clk, so the
+kept design uses twice.
 
 The crossing configuration (signoff/vetsample_crossings.toml) holds the rows that missed at
-sf_cold or fs_hot before they were mended, and the same run met all four on the extraction:
-sine 1.500 mV (fs_hot), settling 1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and
-highest output 1.518 V (sf_cold). The drawn-core configuration (signoff/vetsample_core.toml)
-passed DRC and LVS on every block and on the top cell, caught the planted layout fault, and met
-its settling row on the top cell's extraction (1.592 mV at ss_cold). doc/crossings.md records
-the other crossings and the release from power-down at eight phases of clk.
+sf_cold or fs_hot before they were mended, and the same run met all four on the extraction. The
+least margin is the stage-2 sink's 52.1 mV at fs_hot, down from 58.5 mV, because SF2's lower
+drain raises its Vgs. The drawn-core configuration (signoff/vetsample_core.toml) passed DRC and
+LVS on every block and on the top cell, caught the planted layout fault, and met its settling row
+on the top cell's extraction. doc/crossings.md records `make crossings` and `make releases` on
+this release.
 
 ### Model
 
@@ -88,22 +107,24 @@ extraction, and runs the model's own ramps and sine. In the same run it gave:
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
 |---|---|---|---|---|---|
-| tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
-| ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
-| ss_hot | 0.060 | 1.698 | 1.712 | 46.43 | 46.51 |
-| ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
+| tt | 0.029 | 1.227 | 1.229 | 49.07 | 49.26 |
+| ss_cold | 0.162 | 0.850 | 0.853 | 49.04 | 51.53 |
+| ss_hot | 0.049 | 1.387 | 1.406 | 48.09 | 48.39 |
+| ff_hot | 0.264 | 2.025 | 1.775 | 45.96 | 47.47 |
 
 The second harmonic is the largest spur of both at every corner. The sfdr row is a stretch row
-and gates nothing. It is missed because the static bow of the transfer (1 to 2.2 mV from its
-endpoint line) gives a second harmonic of about half that size, and the level-dependent
-sampling instant of stage 1 and stage 2's large steps add to it. The planted fault
-stage1_nfet_only (TG1 without its pfet) moved the model's INL to 78.3 mV at tt, 66.2 mV at
-ss_cold and 43.1 mV at ss_hot in the same run, so it is caught with the other three planted
-faults.
+and gates nothing, and is now missed only at ff_hot. SF2's drain node lowered stage 2's bow (from
+1.15 to 0.97 mV at ff_hot), which raised the SFDR by about 1 dB at every corner. Three sizings of
+TG1 set against stage 2's curvature were tried (doc/failures.md); the one that did most for the
+second harmonic takes the stage-2 sink's margin at fs_hot under 50 mV, so TG1 keeps its widths.
+The bow of each stage, from the model's fits in the same run, is in the datasheet. The planted
+fault stage1_nfet_only (TG1 without its pfet) moved the model's INL to 81.4 mV at tt in the same
+run, so it is caught with the other three planted faults.
 
 ### Offset sigma by device group
 
-`make offset-split`, run on commit c2aeee5 on the schematic at tt, gives the gate-voltage sigma
+`make offset-split`, run on commit c2aeee5 on the schematic at tt (before stage 2's drain node and
+the bias line changes, and not run again since), gives the gate-voltage sigma
 of one unit of each group from 30 mismatch samples, and the held output's sensitivity to a 1 mV
 threshold shift of every device of the group. A group of N independent units adds its
 sensitivity times the unit sigma over the square root of N.
@@ -144,9 +165,9 @@ lines are parked at their rails and the circuit draws leakage only.
 
 | Block | File | Contents |
 |---|---|---|
-| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three switchable lines through wide filter switches |
-| vetsample_stage1 | cells/vetsample_stage1.spice | 21.6 um2 pfet follower (L 0.18) at 32 uA in its own well, transmission gate, C1 of two units |
-| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower, 8 uA sink in four fingers, transmission gate, C2 of eight units |
+| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three switchable lines through short filter switches onto line capacitors, the pfet lines' twice the vbn2 one |
+| vetsample_stage1 | cells/vetsample_stage1.spice | 21.6 um2 pfet follower (L 0.18) at 32 uA in its own well, two-finger transmission gate with hold1 on the shared diffusion, C1 of two units |
+| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower on its own drain node (four 4 uA feed units on vbp1, a pfet shunt diode in its own well, a 3.3 pF reservoir), 8 uA sink in four fingers, transmission gate, C2 of eight units |
 | vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
 | vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
 | vetsample | cells/vetsample.spice | top level; its drawing places and routes every block |
@@ -161,12 +182,12 @@ doc/layout.png from it.
 
 | Cell | Size (um) | Drawing |
 |---|---|---|
-| vetsample_stage1 | 69.2 x 25.0 | SF1 in its own n-well on its source, eight source units in one row with end dummies, TG1, C1 of two units in a ring of ten dummies |
-| vetsample_stage2 | 63.0 x 25.0 | SF2 and the four sink units each in one row with end dummies, TG2, C2 of eight units in a ring of sixteen dummies, hold2 between vss guards |
+| vetsample_stage1 | 69.7 x 25.0 | SF1 in its own n-well on its source, eight source units in one row with end dummies, TG1 in two fingers a device, C1 of two units in a ring of ten dummies |
+| vetsample_stage2 | 66.0 x 25.0 | SF2 and the four sink units each in one row with end dummies, the feed units in a vdd well, the shunt diode in its own well, the reservoir under C2, TG2, C2 of eight units in a ring of sixteen dummies, hold2 between vss guards |
 | vetsample_output | 25.1 x 25.0 | SF3 in its own n-well on vout, three source units in one row with end dummies |
-| vetsample_bias | 57.8 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices and filter capacitors |
+| vetsample_bias | 88.9 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices, the pfet line capacitors at the two ends of the cell |
 | vetsample_clocks | 60.8 x 8.7 | true and complement paths drawn as matched twins |
-| vetsample | 165.6 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield |
+| vetsample | 169.0 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks |
 
 Every dummy finger of a follower has its gate on the follower's own source net. The hold
 capacitors are cap_mim_m3_1 units whose bottom plates form one vss sheet. Their dummies have
@@ -195,7 +216,7 @@ that everything that fails is listed in signoff/pending with its reason.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/vetsample.toml | models | every row of the specification on the extraction and the model at the four locked corners, the project's clock and bias line rows, and the three circuit faults |
+| signoff/vetsample.toml | models | every row of the specification on the extraction and the model at the four locked corners, the project's settling margin, supply rejection, clock and bias line rows, and the three circuit faults |
 | signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, settling on the top cell's extraction, and the layout fault |
 | signoff/vetsample_crossings.toml | models | the rows that missed at sf_cold and fs_hot before they were mended |
 

@@ -3,7 +3,7 @@
 vetsample is a single-ended track-and-hold for the windowed flash error ADC in the digital buck
 controller of a SKY130 power-management chip. It samples a 0.2 to 0.6 V input, fed through the
 controller's 20 kOhm output divider, at 10 MS/s, and holds each sample for a 0.5 pF comparator
-array. It draws 120 uW from a 1.8 V supply at 27 C, reference branch included. Offset and gain
+array. It draws 135 uW from a 1.8 V supply at 27 C, reference branch included. Offset and gain
 are removed by the controller's reference trim, so the circuit is specified for what trim cannot
 remove: nonlinearity, settling, noise, mismatch spread and recovery from power-down. The held
 output stays within half an LSB of a 6-bit, 400 mV window (3.125 mV) of an endpoint line at
@@ -20,16 +20,18 @@ monotonically. vetsample contains no logic, so it has no RTL, no synthesis and n
 ```
             20 kOhm         stage 1                        stage 2                      output
   source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
-                               | vbp1              phi1  | C1    | vbn2  phi2  | C2      | vbp3
+                               | vbp1              phi1  | C1    | drain node  | C2      | vbp3
+                               |                         |       | (vbp1 feed, shunt, reservoir)
+                               |                         |       | vbn2  phi2  |         |
   iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
 | Block | Contents |
 |---|---|
-| vetsample_bias | nfet reference diode for iref, 1:4 mirror into an 8 uA pfet diode, three bias lines (vbp1, vbn2, vbp3), each through a wide filter switch onto its capacitor, parked at its rail while en is low |
-| vetsample_stage1 | pfet follower SF1 (W 120 L 0.18) at 32 uA in its own n-well tied to its source, transmission gate TG1 (nfet W 3, pfet W 8), C1 of two 38 fF units |
-| vetsample_stage2 | nfet follower SF2 (W 40 L 0.5) in weak inversion, 8 uA sink in four units, transmission gate TG2 (nfet W 1, pfet W 0.5), C2 of eight 38 fF units |
+| vetsample_bias | nfet reference diode for iref, 1:4 mirror into an 8 uA pfet diode, three bias lines (vbp1, vbn2, vbp3), each through a short filter switch onto its capacitor, parked at its rail while en is low |
+| vetsample_stage1 | pfet follower SF1 (W 120 L 0.18) at 32 uA in its own n-well tied to its source, transmission gate TG1 (nfet W 3, pfet W 8, two fingers each with hold1 on the shared diffusion), C1 of two 38 fF units |
+| vetsample_stage2 | nfet follower SF2 (W 40 L 0.5) in weak inversion on a drain node of its own (16 uA from four pfet units on vbp1, a pfet shunt diode W 20 L 0.35 in its own well taking the spare 8 uA, a 3.3 pF nfet reservoir), 8 uA sink in four units, transmission gate TG2 (nfet W 1, pfet W 0.5), C2 of eight 38 fF units |
 | vetsample_output | pfet follower SF3 (W 240 L 0.15) at 12 uA in its own n-well tied to vout |
 | vetsample_clocks | en gate, non-overlapping latch, phi1, phi1_b, phi2 and phi2_b through equal numbers of stages |
 
@@ -56,7 +58,12 @@ design failure notes:
   step within a few nanoseconds;
 - hold2 runs between vss guards from TG2 through C2 to the SF3 gate, and the clock phases run in
   a channel behind a vss shield, because charge coupled onto a floating hold node is an error that
-  trim cannot remove.
+  trim cannot remove;
+- SF2 draws from a drain node of its own rather than from vdd, because vdd reached the floating
+  hold1 through SF2's gate-drain overlap and set most of the supply tone, and the node's
+  reservoir also damps the rising approach of stage 2 and the output follower;
+- the pfet bias lines pass short switches onto capacitors twice the vbn2 one, over a vdd plate
+  at the top level, so that they follow supply ripple more closely.
 
 ## Ports
 
@@ -101,45 +108,50 @@ With en low, both phases are held low, so both switches are open, the bias lines
 their rails and the circuit draws leakage only. The controller switches the reference off
 upstream of iref with the same en. The clock may keep running. en may rise at any phase of clk:
 the clock generator bench releases it at eight phases and the least non-overlap gap after a
-release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 2e-5 mV of the
-same sample of a run that never entered power-down, at every corner.
+release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 0.005 mV of the
+same sample of a run that never entered power-down at every corner, and within 0.095 mV (ss_cold)
+and 0.143 mV (sf_cold) when en is released at any of eight phases of clk (doc/crossings.md). The
+parked pfet lines slew back on the 8 uA of the diode branch, so their capacitors set this margin.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run of commit 0f12521 (`bash .ci/run` in a fresh clone with
-an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat extraction (capacitance only)
-of the drawn top cell in every bench that instantiates vetsample, and the extractions of the
-blocks alone in the noise bench and in the model bench's block simulations. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot (ss, 1.71 V, 105 C, passives
-high) and ff_hot (ff, 1.89 V, 105 C, passives low). Linearity, sine and model errors are referred
-to the input: the deviation is divided by the chain gain, which is below one.
+Every figure comes from the whole CI run of commit f3eddda (`bash .ci/run` in a fresh clone with
+an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat
+extraction (capacitance only) of the drawn top cell in every bench that instantiates vetsample,
+and the extractions of the blocks alone in the noise bench and in the model bench's block
+simulations. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot
+(ss, 1.71 V, 105 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Linearity, sine,
+supply and model errors are referred to the input: the deviation is divided by the chain gain,
+which is below one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| power (uW) | at most 150 | 119.85 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
-| linearity (mV) | at most 3 | 1.412 | 0.969 | 1.712 | 2.014 | extraction, 64-sample ramp |
-| settling (mV) | at most 3 | 0.942 | 1.592 | 1.187 | 1.169 | extraction, 40 ns into hold, 0.5 pF |
-| noise (uV rms) | at most 600 | 395.0 (27 C), 443.9 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
-| offset_sigma (mV) | at most 4 | 3.329 | | | | extraction, 30 fixed-seed mismatch samples |
-| powerup (mV) | at most 3 | 9.0e-7 | 5.1e-8 | 4.3e-6 | 1.7e-5 | extraction, first sample 1 us after en rises |
-| saturation_margin (mV) | at least 50 | 245.4 | 105.8 | 160.2 | 105.9 | extraction, shadow devices |
-| output_low (V) | at least 0.3 | 0.835 | 1.180 | 0.645 | 0.437 | extraction, 0.2 V in |
-| output_high (V) | at most 1.55 | 1.130 | 1.491 | 0.948 | 0.707 | extraction, 0.6 V in |
-| function_typical (mV) | at most 3.125 | 1.145 | | | | extraction, 64 samples of a 1.1 MHz sine |
-| function (mV) | at most 3.125 | 1.145 | 0.833 | 1.349 | 1.729 | extraction, as function_typical |
-| model_agreement (mV) | at most 0.5 | 0.035 | 0.130 | 0.060 | 0.230 | model against the extraction, 64-sample ramp |
-| linearity_model (mV) | at most 3 | 1.405 | 0.957 | 1.698 | 2.240 | model, 1024-sample ramp |
-| sfdr (dB), stretch | at least 48 | 47.93 | 47.38 | 46.43 | 45.03 | model, 1024 samples at 2.393 MHz, 400 mVpp |
-| powerdown_current (nA), stretch | at most 100 | | | | 1.708 | extraction, en low, clock running |
-| line_excursion (mV), own row | at most 8 | 3.909 | 3.464 | 4.696 | 5.405 | extraction, settle bench |
-| phase_gap (ns), own row | at least 0.5 | 2.962 | 3.423 | 4.493 | 2.836 | extraction of the clock generator |
-| phase_gap_release (ns), own row | at least 0.5 | 2.810 | 3.251 | 4.097 | 2.687 | extraction of the clock generator |
+| power (uW) | at most 150 | 134.72 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
+| linearity (mV) | at most 3 | 1.229 | 0.853 | 1.406 | 1.775 | extraction, 64-sample ramp |
+| settling (mV) | at most 3 | 0.221 | 1.104 | 0.952 | 0.665 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
+| noise (uV rms) | at most 600 | 380.9 (27 C), 427.9 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
+| offset_sigma (mV) | at most 4 | 2.898 | | | | extraction, 30 fixed-seed mismatch samples |
+| powerup (mV) | at most 3 | 1.9e-5 | 4.9e-3 | 1.9e-3 | 5.3e-4 | extraction, first sample 1 us after en rises |
+| saturation_margin (mV) | at least 50 | 239.8 | 105.8 | 154.2 | 98.7 | extraction, shadow devices |
+| output_low (V) | at least 0.3 | 0.831 | 1.177 | 0.639 | 0.431 | extraction, 0.2 V in |
+| output_high (V) | at most 1.55 | 1.124 | 1.487 | 0.942 | 0.699 | extraction, 0.6 V in |
+| function_typical (mV) | at most 3.125 | 0.900 | | | | extraction, 64 samples of a 1.1 MHz sine |
+| function (mV) | at most 3.125 | 0.900 | 0.725 | 1.273 | 1.526 | extraction, as function_typical |
+| model_agreement (mV) | at most 0.5 | 0.029 | 0.162 | 0.049 | 0.264 | model against the extraction, 64-sample ramp |
+| linearity_model (mV) | at most 3 | 1.227 | 0.850 | 1.387 | 2.025 | model, 1024-sample ramp |
+| sfdr (dB), stretch | at least 48 | 49.07 | 49.04 | 48.09 | 45.96 | model, 1024 samples at 2.393 MHz, 400 mVpp |
+| powerdown_current (nA), stretch | at most 100 | | | | 1.140 | extraction, en low, clock running |
+| settling_margin (mV), own row | at most 2 | 0.221 | 1.104 | 0.952 | 0.665 | extraction, the settling figure |
+| supply_rejection (dB), own row | at least 30 | 29.40 | 29.81 | 28.16 | 28.64 | extraction, see Supply rejection |
+| line_excursion (mV), own row | at most 8 | 3.895 | 3.449 | 4.708 | 5.553 | extraction, settle bench |
+| phase_gap (ns), own row | at least 0.5 | 2.962 | 3.424 | 4.493 | 2.837 | extraction of the clock generator |
+| phase_gap_release (ns), own row | at least 0.5 | 2.810 | 3.252 | 4.097 | 2.687 | extraction of the clock generator |
 | phase_skew (ns), own row | at most 0.1 | 0.044 | 0.072 | 0.072 | 0.031 | extraction of the clock generator |
 
-Every binding row is met at every corner. The stretch row sfdr is missed at every corner by the
-model, and by the transistors at three of the four (see the model section). The configuration
-signoff/vetsample.toml ended SIGNOFF PASS in that run, as did the drawn-core and crossing
-configurations.
+Every binding row is met at every corner. The project's own row supply_rejection is missed at
+every corner, by 0.2 to 1.8 dB, and the stretch row sfdr at ff_hot. Both are listed in
+signoff/pending with their best figures, so the configuration signoff/vetsample.toml ended
+SIGNOFF OPEN in that run. The drawn-core and crossing configurations ended SIGNOFF PASS.
 
 ![Endpoint error of the 64-sample ramp at each corner, extraction](inl.png)
 
@@ -153,20 +165,42 @@ is 0.6 to 1.2.
 
 | Corner | Offset (mV) | Gain (V/V) |
 |---|---|---|
-| tt | 582.4 | 0.736 |
-| ss_cold | 935.5 | 0.776 |
-| ss_hot | 396.3 | 0.759 |
-| ff_hot | 171.7 | 0.674 |
+| tt | 577.4 | 0.734 |
+| ss_cold | 931.7 | 0.774 |
+| ss_hot | 390.5 | 0.756 |
+| ff_hot | 165.2 | 0.671 |
 
-These come from the ramp bench on the extraction in the whole CI run of commit 0f12521.
+These come from the ramp bench on the extraction in the whole CI run of commit f3eddda.
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run. The
 noise figure is therefore an estimate: the .noise of the signal blocks held in track at DC from
 vin to vout, integrated and referred to the input, plus the kT/C of C1 and of C2 referred to the
-input. It reads 395.0 uV at tt and 27 C and 443.9 uV at tt and 105 C on the extraction, against the
+input. It reads 380.9 uV at tt and 27 C and 427.9 uV at tt and 105 C on the extraction, against the
 limit of 600 uV.
+
+## Supply rejection
+
+The supply bench puts 20 mV peak of ripple at 1.09375 MHz (7 periods in 64 samples) on vdd alone,
+with the input at 0.4 V, and fits the tone of 64 held samples at that frequency. The bench first
+steps the input between 0.3 and 0.5 V without ripple and takes the gain from those samples, so
+the tone is referred to the input. en and clk come from clean drivers in the bench, so the line
+switches, whose gates sit on en and en_b, and the clock generator's input see no ripple on their
+inputs. A controller whose en and clk carry the same ripple was not simulated.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| rejection on the extraction (dB) | 29.40 | 29.81 | 28.16 | 28.64 |
+| rejection on the schematic (dB) | 32.98 | 33.13 | 32.84 | 33.17 |
+
+The extraction figures come from the whole CI run of commit f3eddda, and the schematic figures
+from `signoff sim --schematic` of the supply bench on the same commit. The project's own limit of
+30 dB is missed on the extraction at every corner. Most of the remaining tone is the output
+source current: vbp3 falls about 1.5% short of the ripple through the wiring and gate
+capacitance of the line, and vout follows the current. The attempts that brought the rejection
+up from 21.4 dB (ff_hot), and the trade against the release from power-down, are in the design
+failure notes.
 
 ## Real-number model
 
@@ -188,48 +222,66 @@ sine on the top cell's extraction, and the model's own ramps and sine.
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
 |---|---|---|---|---|---|
-| tt | 0.035 | 1.405 | 1.412 | 47.93 | 47.95 |
-| ss_cold | 0.130 | 0.957 | 0.969 | 47.38 | 49.29 |
-| ss_hot | 0.060 | 1.698 | 1.712 | 46.43 | 46.51 |
-| ff_hot | 0.230 | 2.240 | 2.014 | 45.03 | 45.65 |
+| tt | 0.029 | 1.227 | 1.229 | 49.07 | 49.26 |
+| ss_cold | 0.162 | 0.850 | 0.853 | 49.04 | 51.53 |
+| ss_hot | 0.049 | 1.387 | 1.406 | 48.09 | 48.39 |
+| ff_hot | 0.264 | 2.025 | 1.775 | 45.96 | 47.47 |
 
 The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
 64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
-corner. All figures are from the whole CI run of commit 0f12521.
+corner. All figures are from the whole CI run of commit f3eddda.
+
+The quadratic term of each fitted stage, over the span that the stage sees, bows the held output
+from its endpoint line. `make figures` prints this table from the model's fits of the same run
+(input-referred, in mV; a negative value bows the other way):
+
+| Source of the bow | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| stage 2 transfer | 0.81 | 0.79 | 0.80 | 0.97 |
+| stage 1 hold step | 0.32 | 0.32 | 0.39 | 0.68 |
+| stage 1 transfer | 0.01 | -0.19 | 0.06 | 0.15 |
+| stage 2 hold step | 0.02 | 0.01 | 0.01 | 0.06 |
+| output follower transfer | 0.05 | -0.10 | 0.11 | 0.13 |
+| sum | 1.21 | 0.81 | 1.36 | 2.00 |
+
+For a quadratic transfer the second harmonic of a full-scale sine is half the bow, so the sum
+sets most of the second harmonic, and the dynamic terms of stage 1's aperture and stage 2's
+large steps add to it. Stage 2's transfer is the largest share at every corner. SF2 on its own
+drain node bows less than SF2 on vdd did (1.15 mV at ff_hot in the run before it), which raised
+the SFDR by about 1 dB at every corner.
 
 ![Spectrum of the model's 1024 held samples at tt](spectrum.png)
 
 | Fitted at | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| stage-1 time constant (ns) | 1.86 | 1.80 | 2.15 | 1.83 |
-| stage-1 aperture at mid-level (ns) | 1.73 | 1.65 | 1.64 | 1.84 |
-| stage-1 aperture slope (ns/V) | 1.26 | 0.91 | 1.54 | 0.19 |
-| stage-2 time constant, rise and fall (ns) | 6.17, 6.62 | 3.29, 6.37 | 5.37, 6.39 | 6.69, 7.34 |
-| stage-2 feedthrough of hold1 in hold | 0.0027 | 0.0023 | 0.0022 | 0.0036 |
-| output time constant, rise and fall (ns) | 9.52, 9.15 | 9.13, 7.36 | 11.16, 10.81 | 11.01, 10.75 |
+| stage-1 time constant (ns) | 1.84 | 1.78 | 2.12 | 1.82 |
+| stage-1 aperture at mid-level (ns) | 1.76 | 1.68 | 1.51 | 1.91 |
+| stage-1 aperture slope (ns/V) | 1.16 | 0.76 | 1.39 | 0.15 |
+| stage-2 time constant, rise and fall (ns) | 6.46, 6.77 | 3.29, 6.54 | 6.28, 6.67 | 6.92, 7.50 |
+| stage-2 feedthrough of hold1 in hold | 0.0021 | 0.0018 | 0.0016 | 0.0029 |
+| output time constant, rise and fall (ns) | 10.96, 10.73 | 10.51, 9.93 | 12.54, 12.38 | 11.64, 11.49 |
 
 The planted fault stage1_nfet_only leaves TG1 without its pfet in the schematic and the layout.
 The model bench then fits the stage-1 transfer that the nfet alone leaves, and in the same run
-the model's 1024-sample ramp read an INL of 78.3 mV at tt, 66.2 mV at ss_cold and 43.1 mV at
-ss_hot, against the 3 mV limit, so the fault is caught. At ff_hot, where hold1 sits lowest, the
-nfet alone carries it and the model read 1.67 mV.
+the model's 1024-sample ramp read an INL of 81.4 mV at tt against the 3 mV limit, with three of
+the four corners over it, so the fault is caught. At ff_hot, where hold1 sits lowest, the nfet
+alone carries it and the model read 1.57 mV.
 
 ## Crossings
 
 The locked corners do not cover every combination of the specification's ranges. `make
 crossings` ran the whole circuit and the blocks at six more corners (sf_cold, fs_hot, ff at 1.71
 V and 105 C, tt at 1.71 V and -40 C, ss_cold with the passives low, ff_hot with the passives
-high) on the extraction of commit 82331eb, and every row was met. The least margin is the stage-2
-sink's saturation margin at fs_hot, 58.5 mV against 50 mV, where the fast pfet followers put
-hold2 lowest and the slow nfet needs the most Vdsat. sf_cold and fs_hot, where rows missed before
-the first stage and the bias lines were mended, stay in CI as the crossing configuration. In the
-run named above it met all four of its rows on the extraction: sine 1.500 mV (fs_hot), settling
-1.600 mV (fs_hot), saturation margin 58.5 mV (fs_hot) and highest output 1.518 V (sf_cold).
+high) on the extraction of this release, and every row was met (doc/crossings.md). The least
+margin is the stage-2 sink's saturation margin at fs_hot, 52.1 mV against 50 mV, where the fast
+pfet followers put hold2 lowest and the slow nfet needs the most Vdsat. The largest line
+excursion is 7.53 mV on vbn2 at fs_hot. sf_cold and fs_hot stay in CI as the crossing
+configuration, which met all four of its rows in the run named above.
 
 ## Layout
 
-layout/core.py draws the whole core from the PDK's rules. The top cell is 165.6 by 62.6 um
-(10360 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
+layout/core.py draws the whole core from the PDK's rules. The top cell is 169.0 by 62.6 um
+(10575 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
 the output follower to vout. The bias block lies below the signal path and the clock generator
 above stage 1, with its four phases in a channel behind a vss shield.
 
@@ -237,12 +289,12 @@ above stage 1, with its four phases in a channel behind a vss shield.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| vetsample_stage1 | 69.2 x 25.0 | 1730 |
-| vetsample_stage2 | 63.0 x 25.0 | 1575 |
+| vetsample_stage1 | 69.7 x 25.0 | 1741 |
+| vetsample_stage2 | 66.0 x 25.0 | 1650 |
 | vetsample_output | 25.1 x 25.0 | 626 |
-| vetsample_bias | 57.8 x 20.6 | 1188 |
+| vetsample_bias | 88.9 x 20.6 | 1827 |
 | vetsample_clocks | 60.8 x 8.7 | 526 |
-| vetsample | 165.6 x 62.6 | 10360 |
+| vetsample | 169.0 x 62.6 | 10575 |
 
 Each hold capacitor is an array of cap_mim_m3_1 units inside a ring of dummy units with both
 plates on vss. The followers and the current sources have dummy fingers at both ends and one
@@ -251,18 +303,18 @@ DRC and LVS pass on every block and on the top cell (signoff/vetsample_core.toml
 
 ## Known limits
 
-- The second harmonic limits the SFDR at 2.4 MHz to 45 to 48 dB on the model and 45.6 to 49.3 dB
-  on the transistors, short of the 48 dB stretch row at most corners. Most of it is the static
-  bow of the transfer, whose endpoint error of 1 to 2.2 mV (mostly the curvature of SF2 in weak
-  inversion) gives a second harmonic of half that size. The rest comes from the sampling instant
-  of stage 1, which moves with the level, and from stage 2's large steps.
-- Offset (172 to 935 mV) and gain (0.674 to 0.776) move widely with the corner. The controller's
+- Supply ripple on vdd reaches the held output 28.2 to 29.8 dB below the input on the extraction,
+  short of the project's 30 dB. The bench drives en and clk cleanly.
+- The second harmonic limits the SFDR at 2.4 MHz to 46.0 dB at ff_hot on the model (47.5 dB on
+  the transistors), short of the 48 dB stretch row there; the other corners meet it. Most of it
+  is the static bow of the transfer, chiefly the curvature of SF2 in weak inversion.
+- Offset (165 to 932 mV) and gain (0.671 to 0.774) move widely with the corner. The controller's
   trim removes them, and the gain stays inside its 0.6 to 1.2 range.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis.
 - The extraction is of capacitance only. Wire resistance is not simulated.
 - The crossings beyond the four locked corners were run once, not in CI, except sf_cold and
-  fs_hot. The least margin found is the stage-2 sink's 58.5 mV at fs_hot.
+  fs_hot. The least margin found is the stage-2 sink's 52.1 mV at fs_hot.
 - The model is fitted only at the four locked corners, covers inputs from 0.19 to 0.61 V, and
-  holds no mismatch, noise, power-down or recovery. Its stage-1 fit lumps the 20 kOhm source
-  into the time constant and the aperture, and leaves up to 0.7 mV (ff_hot) of residual on the
-  fast sine that it is fitted to.
+  holds no mismatch, noise, supply ripple, power-down or recovery. Its stage-1 fit lumps the
+  20 kOhm source into the time constant and the aperture, and leaves up to 0.8 mV (ss_hot) of
+  residual on the fast sine that it is fitted to.
