@@ -49,41 +49,27 @@ def test_shadow_device_copies_its_current_source_unit(shadow):
     assert model_and_sizes(bench[shadow]) == cell_units[0]
 
 
-# each device of the unit mismatch bench and the cell device whose unit it stands for
-UNITS = {
-    "xsf1": ("cells/vetsample_stage1.spice", "xfollower"),
-    "xsf2": ("cells/vetsample_stage2.spice", "xfollower"),
-    "xsf3": ("cells/vetsample_output.spice", "xfollower"),
-    "xsource": ("cells/vetsample_stage1.spice", "xsource1"),
-    "xsink": ("cells/vetsample_stage2.spice", "xsink1"),
+# devices that a bench retypes, each with the cell device it copies
+COPIES = {
+    ("benches/unit_sigma.sp", "xsf1"): ("cells/vetsample_stage1.spice", "xfollower"),
+    ("benches/unit_sigma.sp", "xsf2"): ("cells/vetsample_stage2.spice", "xfollower"),
+    ("benches/unit_sigma.sp", "xsf3"): ("cells/vetsample_output.spice", "xfollower"),
+    ("benches/unit_sigma.sp", "xsource"): ("cells/vetsample_stage1.spice", "xsource1"),
+    ("benches/unit_sigma.sp", "xsink"): ("cells/vetsample_stage2.spice", "xsink1"),
+    ("benches/clocks.sp", "xtg1n"): ("cells/vetsample_stage1.spice", "xswitchn"),
+    ("benches/clocks.sp", "xtg1p"): ("cells/vetsample_stage1.spice", "xswitchp"),
+    ("benches/clocks.sp", "xtg2n"): ("cells/vetsample_stage2.spice", "xswitchn"),
+    ("benches/clocks.sp", "xtg2p"): ("cells/vetsample_stage2.spice", "xswitchp"),
 }
 
 
-@pytest.mark.parametrize("unit", sorted(UNITS))
-def test_unit_mismatch_device_copies_its_cell_device(unit):
-    bench = device_lines((ROOT / "benches/unit_sigma.sp").read_text())
-    assert unit in bench, f"{unit} is missing from the unit mismatch bench"
-    path, name = UNITS[unit]
+@pytest.mark.parametrize("deck, device", sorted(COPIES))
+def test_bench_device_copies_its_cell_device(deck, device):
+    bench = device_lines((ROOT / deck).read_text())
+    assert device in bench, f"{device} is missing from {deck}"
+    path, name = COPIES[(deck, device)]
     cell = device_lines((ROOT / path).read_text())
-    assert model_and_sizes(bench[unit]) == model_and_sizes(cell[name])
-
-
-# each switch load of the clock bench and the track switch device it copies
-SWITCH_LOADS = {
-    "xtg1n": ("cells/vetsample_stage1.spice", "xswitchn"),
-    "xtg1p": ("cells/vetsample_stage1.spice", "xswitchp"),
-    "xtg2n": ("cells/vetsample_stage2.spice", "xswitchn"),
-    "xtg2p": ("cells/vetsample_stage2.spice", "xswitchp"),
-}
-
-
-@pytest.mark.parametrize("load", sorted(SWITCH_LOADS))
-def test_clock_bench_load_copies_its_switch(load):
-    bench = device_lines((ROOT / "benches/clocks.sp").read_text())
-    assert load in bench, f"{load} is missing from the clock bench"
-    path, name = SWITCH_LOADS[load]
-    cell = device_lines((ROOT / path).read_text())
-    assert model_and_sizes(bench[load]) == model_and_sizes(cell[name])
+    assert model_and_sizes(bench[device]) == model_and_sizes(cell[name])
 
 
 def test_size_comparison_sees_a_changed_length():
