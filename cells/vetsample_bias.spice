@@ -22,8 +22,8 @@ xdiode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.6
 * noise, and its time constant (a few ns on the pfet lines, about 25 ns on vbn2, which hangs on
 * the 2 uA reference) lets a line kicked by a full-scale step recover inside a sample.
 * the vbp1 and vbp3 switches keep their W/L at the least width and length the rules allow.
-* their channel capacitance hangs on en and en_b, which carry no supply ripple, and holds the
-* lines off the ripple on vdd.
+* their channel capacitance hangs on en and en_b, and with those driven without ripple, as in the
+* benches, a longer channel held the lines off the ripple on vdd.
 xswitch2 iref en vbn2 vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ filter resistor, recovers inside a sample
 xpark2 vbn2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds sinks off
 xfilter2 vss vbn2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ line capacitor

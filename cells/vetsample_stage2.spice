@@ -11,7 +11,7 @@ xsink4 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 
 
 * follower drain
 * the follower draws from a node of its own, fed by current sources and held by a shunt diode, so
-* supply ripple no longer reaches the floating hold1 through the drain overlap. A full-scale rising
+* supply ripple no longer reaches the floating hold1 through the drain overlap. a full-scale rising
 * step takes its charge from the reservoir, and the 8 uA that the shunt spares must refill it before
 * the switch opens, because what is left of the dip couples back into hold1.
 xfeed1 drain vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
