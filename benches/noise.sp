@@ -13,7 +13,7 @@ vprobe_input probe_input 0 0.4
 vprobe1 probe_hold1 0 dc 1.1 ac 1
 vprobe2 probe_hold2 0 dc 0.45 ac 1
 xprobe_stage1 vdd 0 probe_input vdd 0 vdd probe_hold1 vetsample_stage1
-xprobe_stage2 vdd 0 probe_input 0 vdd 0 vdd probe_hold2 vetsample_stage2
+xprobe_stage2 vdd 0 probe_input 0 vdd 0 0 vdd probe_hold2 vetsample_stage2
 btemperature temperature 0 v=temper
 
 .control

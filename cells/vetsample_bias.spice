@@ -1,5 +1,5 @@
 * vetsample bias generator
-.subckt vetsample_bias vdd vss iref en vbp1 vbn2 vbp3
+.subckt vetsample_bias vdd vss iref en vbp1 vbn2 vbp3 vcascode
 
 * enable inverter
 xinvertp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, static
@@ -38,4 +38,14 @@ xswitch3p pgate en_b vbp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.33 ad=0.1218 as
 xpark3 vbp3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds source off
 xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ line capacitor, twice the vbn2 one for supply rejection, three times slowed the release from power-down
 
+* cascode line
+* a long pfet diode near its zero-tc point sets the line, so the line rises with the slow pfet that
+* lifts hold2 at ss_cold and sf_cold, and the cascode takes off the nfet's own Vgs.
+* the line is parked at vdd, close to its level, and released down through the level diode, because
+* its capacitor would take 6 us to charge from vss on the 1 uA feed.
+xfeed vcascode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 1 uA, sets only a level
+xlevel level level vcascode vcascode sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own well, 1.49 V at ss_cold, 1.33 V at fs_hot
+xswitch4 level en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the level branch in power-down
+xpark4 vcascode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the line near its level
+xfilter4 vss vcascode vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ line capacitor, 4 pF against the cascode's gate kick and the feed's ripple
 .ends

@@ -1,5 +1,5 @@
 * vetsample second stage
-.subckt vetsample_stage2 vdd vss hold1 vbn2 vbp1 phi2 phi2_b hold2
+.subckt vetsample_stage2 vdd vss hold1 vbn2 vbp1 vcascode phi2 phi2_b hold2
 
 * follower and its sink
 * wide and long, so it runs in weak inversion and its Vgs falls with temperature enough to close the level window.
@@ -10,16 +10,17 @@ xsink3 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 
 xsink4 follow vbn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ nfet unit, 2 uA
 
 * follower drain
-* the follower draws from a node of its own, fed by current sources and held by a shunt diode, so
-* supply ripple no longer reaches the floating hold1 through the drain overlap. a full-scale rising
-* step takes its charge from the reservoir, and the 8 uA that the shunt spares must refill it before
-* the switch opens, because what is left of the dip couples back into hold1.
-xfeed1 drain vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
-xfeed2 drain vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
-xfeed3 drain vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
-xfeed4 drain vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
-xshunt vss vss drain drain sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ own well, weak inversion for gm at 8 uA
-xreservoir vss drain vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 3.3 pF, holds the dip of a full-scale step
+* the cascode carries the follower's own current and holds the drain node one Vgs under the line.
+* its body is its source, in an isolated p-well, because with the body on vss its Vgs would not fit
+* under 1.71 V with the node above the top of hold2 at ss_cold and sf_cold.
+xcascode limit vcascode drain drain sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for a low Vgs, weak inversion at 8 uA
+
+* current limit
+* the limiter units sit in triode at 8 uA and cap the follower's current near 12 uA during a
+* full-scale rising step. that damps the approach of hold2, so vout has settled when the switch opens.
+xlimit1 limit vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xlimit2 limit vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
+xlimit3 limit vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ pfet unit, 4 uA
 
 * track switch
 xswitchn follow phi2 hold2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 0.2 to 0.75 V

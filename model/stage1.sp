@@ -11,7 +11,7 @@ vsine source ramp sin(0 0.2 2.34375Meg 4.101u 0 90)
 rsource source vin 20k
 
 xstage1 vdd 0 vin vbp1 phi1 phi1_b hold1 vetsample_stage1
-xload vdd 0 hold1 vbn2 vbp1 phi2 phi2_b hold2 vetsample_stage2
+xload vdd 0 hold1 vbn2 vbp1 vcascode phi2 phi2_b hold2 vetsample_stage2
 
 .save v(vdd) v(phi1) v(phi2) v(source) v(hold1)
 .control

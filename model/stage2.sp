@@ -4,7 +4,7 @@ vetsample stage 2: a staircase on hold1 that steps while stage 2 holds, loaded b
 .include fixture.spice
 .include stimulus.spice
 
-xstage2 vdd 0 hold1 vbn2 vbp1 phi2 phi2_b hold2 vetsample_stage2
+xstage2 vdd 0 hold1 vbn2 vbp1 vcascode phi2 phi2_b hold2 vetsample_stage2
 xload vdd 0 hold2 vbp3 vout vetsample_output
 cload vout 0 0.5p
 
