@@ -9,7 +9,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHADOWS = {
     "xshadow_stage1": ("cells/vetsample_stage1.spice", "xsource"),
     "xshadow_sink": ("cells/vetsample_stage2.spice", "xsink"),
-    "xshadow_feed": ("cells/vetsample_stage2.spice", "xfeed"),
     "xshadow_output": ("cells/vetsample_output.spice", "xsource"),
     "xshadow_mirror": ("cells/vetsample_bias.spice", "xmirror"),
 }
@@ -60,6 +59,8 @@ COPIES = {
     ("benches/clocks.sp", "xtg1p"): ("cells/vetsample_stage1.spice", "xswitchp"),
     ("benches/clocks.sp", "xtg2n"): ("cells/vetsample_stage2.spice", "xswitchn"),
     ("benches/clocks.sp", "xtg2p"): ("cells/vetsample_stage2.spice", "xswitchp"),
+    ("benches/headroom.sp", "xshadow_feed"): ("cells/vetsample_bias.spice", "xfeed"),
+    ("benches/headroom.sp", "xshadow_cascode"): ("cells/vetsample_stage2.spice", "xcascode"),
 }
 
 
