@@ -401,3 +401,66 @@ ss_hot and ff_hot on the extraction, against 29.80, 30.06, 28.80 and 29.20 dB wi
 capacitors and 29.12, 29.65, 27.68 and 28.21 dB with the original ones (`signoff sim` at each
 corner). The power-up margin was kept over 0.6 dB of supply rejection, which is unmet either way.
 
+
+## Stage 2 on a spare current
+
+The drain node of the note above was held by a pfet shunt that took the 8 uA that SF2 did not
+use, fed by four pfet units, with a 3.3 pF reservoir. Power rose from 119.8 to 134.7 uW for it, and
+two channels on one bias block would draw about 245 uW against the 230 uW of the
+pseudo-differential budget. The node is now held by an nfet cascode between vdd and SF2's drain
+that carries SF2's own current, with its gate on a new line from the bias block. Its body is its
+own source in an isolated p-well. With the body on vss its Vgs at ss_cold is 0.82 V instead of
+0.64 V, and the line would have to reach 1.71 V before its feed has any room.
+
+The line is a long pfet diode (W 0.42 L 4) at 1 uA, near its zero-temperature-coefficient point.
+It rises with the slow pfet that lifts hold2 at ss_cold and sf_cold, while an nfet level, which
+was tried first, falls at sf_cold where hold2 is highest. The level sum from the levels bench
+(`signoff sim signoff/vetsample.toml levels --schematic` at the locked corners and
+`signoff/crossings/all.toml` at the crossings, commit of this note, top of the input range):
+
+| Corner | Line (V) | Node (V) | Cascode Vgs (V) | hold2 top (V) | SF2 Vds (V) | Feed Vsd (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.487 | 0.917 | 0.569 | 0.631 | 0.286 | 0.313 |
+| ss_cold | 1.542 | 0.900 | 0.642 | 0.741 | 0.159 | 0.168 |
+| ss_hot | 1.475 | 0.947 | 0.528 | 0.566 | 0.381 | 0.235 |
+| ff_hot | 1.412 | 0.921 | 0.491 | 0.497 | 0.424 | 0.478 |
+| sf_cold | 1.557 | 0.960 | 0.597 | 0.790 | 0.170 | 0.153 |
+| fs_hot | 1.392 | 0.853 | 0.538 | 0.459 | 0.395 | 0.318 |
+| ff_low_hot | 1.403 | 0.910 | 0.493 | 0.496 | 0.415 | 0.307 |
+| tt_low_cold | 1.516 | 0.891 | 0.625 | 0.709 | 0.182 | 0.194 |
+
+The tightest end is the feed at sf_cold, where 1.71 V less the line leaves 0.153 V. The headroom
+bench reads its saturation margin at 63.6 mV there and 77.4 mV at ss_cold (schematic).
+
+Three circuits were run on the schematic before the one kept, each with the project's benches
+(`signoff sim --schematic`) on edited copies of the cells that were not committed. The old circuit
+read 32.98, 33.13, 32.84 and 33.17 dB on the supply bench (tt, ss_cold, ss_hot, ff_hot) and 0.50 mV
+on the settle bench at ss_cold.
+
+| Attempt | Change | Supply (dB) | Settle, ss_cold (mV) |
+|---|---|---|---|
+| 1 | cascode only, line parked at vss | 32.52 tt, 32.24 ss_hot, 32.63 ff_hot | 1.13 |
+| 2 | attempt 1 with a 0.54 or 1.9 pF line capacitor, a 3.3 pF reservoir on the node and 2 uA in the line | 32.54 to 32.90 tt | 0.88 to 1.31 |
+| 3 | attempt 2 with the line parked at vdd and a 4 pF line capacitor | 33.08 tt, 33.07 ss_cold, 33.01 ss_hot, 33.39 ff_hot | 1.18 |
+| kept | cascode drain through three pfet units on vbp1, no reservoir, 1 uA line, 4 pF line capacitor parked at vdd | 33.28, 33.26, 33.25, 33.59 | 0.28 |
+
+Attempt 1 failed on the line. The level diode sets a line impedance of about 240 kOhm at 1 uA, and
+the feed passes its own gate's 0.82% shortfall and its output conductance into it, so the line
+carried 6.7% of the supply ripple at tt (an AC probe of the track fixture), against 1.9% on the old
+shunt node. An ideal feed left 1.9%, all of it through the cascode's gate-drain capacitance.
+The same impedance let a full-scale rising step kick the line by 0.2 V through the cascode's
+gate-source capacitance, while the node dipped from 0.90 to 0.64 V and pulled hold1 down 91 mV
+through SF2's overlap. What remained when phi2 fell was 1 mV on hold1.
+
+A line capacitor holds the line, but charged from vss on the feed it would not be back inside the
+powerup row, so the kept line is parked at vdd in power-down and released down through the level
+diode, whose branch has an nfet switch on en. The line starts 0.15 to 0.5 V above its level and
+needs no feed current to get there. The powerup bench reads 0.069 mV at ss_cold (schematic).
+
+Attempt 3 still read more settling error than the old circuit, and an ideal voltage source on the
+node read 1.08 to 1.27 mV at ss_cold for node levels of 0.9 to 1.2 V. The old shunt node was fed by
+16 uA, so SF2 could draw at most 8 uA more during a rising step, and that limit damped the
+approach of hold2. Three pfet units on vbp1 between vdd and the cascode's drain restore it. They
+sit in triode at 8 uA with 47 to 57 mV across them and cap the current near 12 uA. Four units read
+0.79 mV at ss_cold and three read 0.28 mV. They burn no spare current, and the reservoir is gone.
+Power at tt is 117.3 uW on the schematic, against 129.9 uW for the old circuit.
