@@ -9,8 +9,10 @@ the first circuit met every row at three corners on the schematic, read the circ
 against the corners, the layout and the extraction, and added the rows from the missing slow
 and hot corner on. A third round, once every binding row stood on the extraction, ran the
 extracted circuit outside the project's benches and read the plan for the pseudo-differential
-version and the integration views. It added the last nine rows, of which the last five are for
-the pseudo-differential version, which is not built yet.
+version and the integration views. It added the next nine rows, of which the last five are for
+the pseudo-differential version, which is not built yet. A fourth round read the cost of the
+margins against the pseudo-differential budget and the plan for a drain node held without a
+spare current, and added the last seven rows.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +234,49 @@ the pseudo-differential version, which is not built yet.
        and variant bias and clock cells where the rows need them.
      - pd_linearity, pd_supply and the pd line and clock rows, when the pseudo-differential
        version is built
+   * - The stage-2 drain node is held by a pfet shunt that takes the 8 uA that SF2 does not use.
+       Each channel draws 60 uA, so two channels on one bias block draw about 245 uW against
+       the pseudo-differential budget of 230 uW.
+     - serious
+     - An nfet cascode that carries SF2's own current holds the node, on a line from the bias
+       block. The shunt, its feed and the reservoir are gone.
+     - power_budget (at most 125 uW at tt); pd_power, when the pseudo-differential version is
+       built
+   * - The kick of a full-scale step on vbn2 reads 7.53 mV at fs_hot on the extraction, 6% from
+       the 8 mV line row, and no configuration judges the line row at the crossings.
+     - minor
+     - line_excursion joins the crossing configuration.
+     - line_excursion in signoff/vetsample_crossings.toml at sf_cold and fs_hot
+   * - A cascode gate line that copies the old node level needs 1.80 V at ss_cold and 1.71 V,
+       above the supply before its feed has any room.
+     - serious
+     - The cascode's body is its own source in an isolated p-well, and the line is a long pfet
+       diode that puts the node at 0.85 to 0.96 V. The level sum is in doc/failures.md for
+       every corner run, and the feed and the cascode have shadow devices in the headroom
+       bench.
+     - saturation_margin at every corner and at sf_cold and fs_hot; the levels bench
+   * - Full obstruction over the whole outline walls the pins in, and the sign-off's abstract
+       check and a pin-count test both pass such an abstract.
+     - serious
+     - Each port pin on the outline's edge on its own layer, obstruction on li1 and metal 1 to
+       metal 5 over the rest, and a test of the project's own that checks that each pin
+       touches the edge with no obstruction on its layer between them.
+     - the lef check and that test, when the integration views are built
+   * - The new line has no release budget. Parked at vss, it must climb about 1.5 V on its feed
+       once vbp1 has settled, which takes 0.42 us at 1 uA for a cascode gate alone.
+     - serious
+     - The line is parked at vdd, 0.15 to 0.5 V above its level, and released down through the
+       level diode, so its 4 pF capacitor needs no feed current at release.
+     - powerup at every corner; make releases at tt, ss_cold and sf_cold
+   * - Ripple reaches the line through its feed, whose gate falls about 1% short of the supply,
+       and through the cascode's gate-drain capacitance, not only through the cascode's output
+       conductance.
+     - minor
+     - A 4 pF line capacitor holds the line, and the supply figure before and after is printed
+       in doc/failures.md.
+     - supply_rejection at every corner
+   * - The power estimate left out the line, and a line fed by a whole pfet unit breaks the
+       125 uW row.
+     - minor
+     - The feed is a quarter unit at 1 uA, since its current sets only a level.
+     - power_budget
