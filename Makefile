@@ -64,12 +64,12 @@ offset-split: deps
 	signoff sim signoff/analysis/offset.toml unit_sigma --corner tt --schematic --samples 30 --out build/offset/unit_sigma
 	signoff sim signoff/analysis/offset.toml offset_split --corner tt --schematic --out build/offset/offset_split
 
-# the whole circuit released from power-down at eight phases of clk
+# the whole circuit released from power-down at eight phases of clk, at tt, ss_cold and sf_cold
 releases: deps gds
 	@mkdir -p build/releases
-	@for corner in tt ss_cold; do echo $$corner; done | \
-	xargs -P 2 -n 1 sh -c 'signoff sim $(CONFIG) powerup --corner $$0 --at release=$(RELEASES) --out build/releases/$$0 \
-		> build/releases/$$0.log 2>&1; grep -h "^powerup" build/releases/$$0.log || echo "powerup $$0: no figures"' | \
+	@printf '%s\n' "$(CONFIG) tt" "$(CONFIG) ss_cold" "signoff/crossings/all.toml sf_cold" | \
+	xargs -P 3 -L 1 sh -c 'signoff sim $$0 powerup --corner $$1 --at release=$(RELEASES) --out build/releases/$$1 \
+		> build/releases/$$1.log 2>&1; grep -h "^powerup" build/releases/$$1.log || echo "powerup $$1: no figures"' | \
 	sort > build/releases/results.txt
 	@cat build/releases/results.txt
 	@! grep -q "no figures" build/releases/results.txt

@@ -11,7 +11,7 @@ The signal path is the two-stage cascaded source-follower track-and-hold (Kumar 
 Wireless Communication", section 3.5). The first stage holds while the second tracks, so the
 second stage always sees a constant input and settles monotonically. SF2 draws from a drain node
 of its own rather than from vdd, so supply ripple does not reach the floating hold1 through its
-gate-drain overlap. The published circuit ran
+gate-drain overlap. An nfet cascode in an isolated p-well holds that node with SF2's own current. The published circuit ran
 at 1 GS/s into 10 pF. Here the bias currents are scaled to the rate, the hold capacitors are
 cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates. vetsample has no
 logic, so it has no RTL flow. The datasheet (doc/datasheet.md) is the reference manual for
@@ -21,9 +21,9 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
             20 kOhm         stage 1                        stage 2                      output
   source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
                                | vbp1              phi1  | C1    | drain node  | C2      | vbp3
-                               |                         |       | (vbp1 feed, shunt, reservoir)
+                               |                         |       | (cascode on vcascode, limit on vbp1)
                                |                         |       | vbn2  phi2  |         |
-  iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
+  iref --> bias (mirror, fast line filters, cascode line, en) ---+-------------+---------+
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
@@ -165,9 +165,9 @@ lines are parked at their rails and the circuit draws leakage only.
 
 | Block | File | Contents |
 |---|---|---|
-| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three switchable lines through short filter switches onto line capacitors, the pfet lines' twice the vbn2 one |
+| vetsample_bias | cells/vetsample_bias.spice | nfet reference diode, 1:4 mirror into an 8 uA pfet diode, three switchable lines through short filter switches onto line capacitors, the pfet lines' twice the vbn2 one, and the cascode line (a long pfet diode on a 1 uA feed with a 4 pF capacitor, parked at vdd) |
 | vetsample_stage1 | cells/vetsample_stage1.spice | 21.6 um2 pfet follower (L 0.18) at 32 uA in its own well, two-finger transmission gate with hold1 on the shared diffusion, C1 of two units |
-| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower on its own drain node (four 4 uA feed units on vbp1, a pfet shunt diode in its own well, a 3.3 pF reservoir), 8 uA sink in four fingers, transmission gate, C2 of eight units |
+| vetsample_stage2 | cells/vetsample_stage2.spice | weak-inversion nfet follower whose drain node is held by an nfet cascode in an isolated p-well, three pfet units on vbp1 in triode that cap a step's current, 8 uA sink in four fingers, transmission gate, C2 of eight units |
 | vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
 | vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
 | vetsample | cells/vetsample.spice | top level; its drawing places and routes every block |
@@ -211,7 +211,7 @@ that everything that fails is listed in signoff/pending with its reason.
 | `make picture` | writes doc/layout.png from the drawn top cell |
 | `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml, and prints the bow of each stage from the model's fits |
 | `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
-| `make releases` | releases the whole circuit from power-down at eight phases of clk at tt and ss_cold |
+| `make releases` | releases the whole circuit from power-down at eight phases of clk at tt, ss_cold and sf_cold |
 | `make offset-split` | the unit mismatch sigmas and the offset sensitivity of each device group |
 
 | Configuration | Kind | Judges |

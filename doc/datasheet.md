@@ -21,17 +21,17 @@ monotonically. vetsample contains no logic, so it has no RTL, no synthesis and n
             20 kOhm         stage 1                        stage 2                      output
   source --/\/\/-- vin --> SF1 (pfet, body=source) - TG1 -+- SF2 (nfet) - TG2 -+- SF3 (pfet, body=source) --> vout -- 0.5 pF
                                | vbp1              phi1  | C1    | drain node  | C2      | vbp3
-                               |                         |       | (vbp1 feed, shunt, reservoir)
+                               |                         |       | (cascode on vcascode, limit on vbp1)
                                |                         |       | vbn2  phi2  |         |
-  iref --> bias (mirror, fast line filters, en) ---------+-------+-------------+---------+
+  iref --> bias (mirror, fast line filters, cascode line, en) ---+-------------+---------+
   clk, en --> clocks (en gate, non-overlap latch, matched true and complement paths) --> phi1 phi1_b phi2 phi2_b
 ```
 
 | Block | Contents |
 |---|---|
-| vetsample_bias | nfet reference diode for iref, 1:4 mirror into an 8 uA pfet diode, three bias lines (vbp1, vbn2, vbp3), each through a short filter switch onto its capacitor, parked at its rail while en is low |
+| vetsample_bias | nfet reference diode for iref, 1:4 mirror into an 8 uA pfet diode, three bias lines (vbp1, vbn2, vbp3), each through a short filter switch onto its capacitor, parked at its rail while en is low, and the cascode line vcascode (a long pfet diode W 0.42 L 4 on a 1 uA feed, a 4 pF capacitor, parked at vdd while en is low) |
 | vetsample_stage1 | pfet follower SF1 (W 120 L 0.18) at 32 uA in its own n-well tied to its source, transmission gate TG1 (nfet W 3, pfet W 8, two fingers each with hold1 on the shared diffusion), C1 of two 38 fF units |
-| vetsample_stage2 | nfet follower SF2 (W 40 L 0.5) in weak inversion on a drain node of its own (16 uA from four pfet units on vbp1, a pfet shunt diode W 20 L 0.35 in its own well taking the spare 8 uA, a 3.3 pF nfet reservoir), 8 uA sink in four units, transmission gate TG2 (nfet W 1, pfet W 0.5), C2 of eight 38 fF units |
+| vetsample_stage2 | nfet follower SF2 (W 40 L 0.5) in weak inversion, its drain held by an nfet cascode (W 40 L 0.5) in an isolated p-well that carries SF2's own current, with three pfet units on vbp1 in triode above it that cap a step's current near 12 uA, 8 uA sink in four units, transmission gate TG2 (nfet W 1, pfet W 0.5), C2 of eight 38 fF units |
 | vetsample_output | pfet follower SF3 (W 240 L 0.15) at 12 uA in its own n-well tied to vout |
 | vetsample_clocks | en gate, non-overlapping latch, phi1, phi1_b, phi2 and phi2_b through equal numbers of stages |
 
@@ -60,8 +60,10 @@ design failure notes:
   a channel behind a vss shield, because charge coupled onto a floating hold node is an error that
   trim cannot remove;
 - SF2 draws from a drain node of its own rather than from vdd, because vdd reached the floating
-  hold1 through SF2's gate-drain overlap and set most of the supply tone, and the node's
-  reservoir also damps the rising approach of stage 2 and the output follower;
+  hold1 through SF2's gate-drain overlap and set most of the supply tone. An nfet cascode with
+  its body on its own source holds the node with SF2's own current, and pfet units in triode
+  above it cap the current of a rising step, which damps the approach of stage 2 and the output
+  follower;
 - the pfet bias lines pass short switches onto capacitors twice the vbn2 one, over a vdd plate
   at the top level, so that they follow supply ripple more closely.
 
