@@ -5,6 +5,7 @@ import klayout.db as kdb
 
 # sky130 layers
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -795,6 +796,22 @@ def sheet_tie(drawing, x, y1, y2, layer):
     drawing.box(cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
+def pocket(drawing, x1, y1, x2, y2):
+    """An isolated p-well (x1, y1, x2, y2): deep n-well under it and an n-well ring around it.
+
+    Returns the outer edge of the ring. The ring is left untapped, for the caller's vdd well to join.
+    """
+    inside, outside = 1.03, 0.4
+    drawing.box(DNWELL, x1 - inside, y1 - inside, x2 + inside, y2 + inside)
+    outer = (snap(x1 - inside - outside), snap(y1 - inside - outside),
+             snap(x2 + inside + outside), snap(y2 + inside + outside))
+    drawing.box(NWELL, outer[0], outer[1], x1, outer[3])
+    drawing.box(NWELL, x2, outer[1], outer[2], outer[3])
+    drawing.box(NWELL, x1, outer[1], x2, y1)
+    drawing.box(NWELL, x1, y2, x2, outer[3])
+    return outer
+
+
 def draw_stage2(layout):
     drawing = Drawing(layout, "vetsample_stage2")
     height = 25.0
@@ -838,33 +855,68 @@ def draw_stage2(layout):
     drawing.box(MET2, vbn2_x - 0.15, 0.0, vbn2_x + 0.15, sink.gate_y)
     drawing.pin(MET2, "vbn2", vbn2_x - 0.25, 0.0, vbn2_x + 0.25, 0.6)
 
-    # follower, its drains up to the drain bus
-    drain_y = 18.8
+    # follower
     follower = mos_row(drawing, 1.5, 8.0, "n", 10.0, 0.5, 4, dummies=1, gate_side="bottom")
     for index, kind in enumerate(follower.kinds):
-        if kind == "drain":
-            drawing.box(MET1, follower.columns[index] - 0.115, follower.top, follower.columns[index] + 0.115,
-                        drain_y + 0.16)
-            via1(drawing, follower.columns[index], drain_y)
-        elif kind == "source":
+        if kind == "source":
             to_bus(drawing, follower.columns[index], follower.bottom + 0.4, follow_y2)
     via1(drawing, 0.9, follower.gate_y)
     drawing.box(MET1, 0.77, follower.gate_y - 0.145, follower.gates[0][0], follower.gate_y + 0.145)
     drawing.pin(MET2, "hold1", 0.0, follower.gate_y - 0.25, 1.06, follower.gate_y + 0.25)
 
-    # feed units in a vdd well, gates strapped below and taken down to the vbp1 pin on met3
-    feed = mos_row(drawing, 7.4, 14.0, "p", 8.0, 1.0, 8, dummies=1, gate_side="bottom")
-    sources_up(drawing, feed, height - rail)
-    bus_vias(drawing, drain_y, (feed, "drain"))
-    feed_well = (snap(feed.left - 0.4), snap(feed.gate_y - 0.2), snap(feed.right + 0.4), height - 0.05)
-    drawing.box(NWELL, *feed_well)
-    tap_row(drawing, snap(feed.left - 0.2), snap(feed.right + 0.2), height - 0.7, "n")
-    vbp1_x = snap((feed.gates[0][0] + feed.gates[-1][1]) / 2)
-    via1(drawing, vbp1_x, feed.gate_y)
-    via2(drawing, vbp1_x, feed.gate_y)
-    drawing.box(MET3, vbp1_x - 0.15, 0.3, vbp1_x + 0.15, feed.gate_y)
+    # cascode in an isolated p-well beside the follower, its body tapped on both sides
+    # the cascode and limiter rows are centred on the vbp1 pin, so its drop lands between the drain risers
+    cascode = mos_row(drawing, 9.9, 8.45, "n", 5.0, 0.5, 8, dummies=1, gate_side="bottom")
+    body_left = snap(cascode.left - 0.3 - TAP_WIDTH)
+    body_right = snap(cascode.right + 0.3)
+    for x, outer in ((body_left, cascode.columns[0]), (body_right, cascode.columns[-1])):
+        tap_column(drawing, x, cascode.bottom, snap(cascode.dummy_y + 0.145))
+        drawing.box(MET1, x + TAP_WIDTH / 2, cascode.dummy_y - 0.145, outer, cascode.dummy_y + 0.145)
+    ring = pocket(drawing, snap(body_left - 0.3), snap(cascode.bottom - 0.62),
+                  snap(body_right + TAP_WIDTH + 0.3), snap(cascode.top + 0.75))
+
+    # cascode bias up from the pin on met3, across the follow bus
+    vcascode_x = 12.0
+    via1(drawing, vcascode_x, cascode.gate_y)
+    via2(drawing, vcascode_x, cascode.gate_y)
+    drawing.box(MET3, vcascode_x - 0.15, 0.3, vcascode_x + 0.15, cascode.gate_y)
+    via2(drawing, vcascode_x, 0.3)
+    drawing.pin(MET2, "vcascode", vcascode_x - 0.25, 0.0, vcascode_x + 0.25, 0.6)
+
+    # drain node from the follower to the cascode sources
+    drain_y = 11.0
+    drawing.box(MET2, follower.columns[2] - 0.15, drain_y - 0.15, cascode.columns[-2] + 0.15, drain_y + 0.15)
+    bus_vias(drawing, drain_y, (follower, "drain"), (cascode, "source"))
+
+    # limiter units in a vdd well that closes the ring
+    limiter = mos_row(drawing, 8.69, 15.4, "p", 8.0, 1.0, 6, dummies=1, gate_side="bottom")
+    sources_up(drawing, limiter, height - rail)
+    drawing.box(NWELL, ring[0], ring[3], ring[2], height - 0.05)
+    tap_row(drawing, snap(ring[0] + 0.2), snap(ring[2] - 0.2), height - 0.7, "n")
+
+    # ring tapped to vdd down its left side
+    # the column's tap abuts the top row, and its li is carried on to the row's li to avoid a notch
+    ring_tap_x = snap(ring[0] + 0.2)
+    well_tap_column(drawing, ring_tap_x, snap(ring[1] + 0.6), height - 0.7)
+    drawing.box(LI, ring_tap_x + 0.12, height - 0.75, ring_tap_x + 0.29, height - 0.5)
+
+    # limiter gates down to the vbp1 pin on met3
+    vbp1_x = snap((limiter.gates[0][0] + limiter.gates[-1][1]) / 2)
+    via1(drawing, vbp1_x, limiter.gate_y)
+    via2(drawing, vbp1_x, limiter.gate_y)
+    drawing.box(MET3, vbp1_x - 0.15, 0.3, vbp1_x + 0.15, limiter.gate_y)
     via2(drawing, vbp1_x, 0.3)
     drawing.pin(MET2, "vbp1", vbp1_x - 0.25, 0.0, vbp1_x + 0.25, 0.6)
+
+    # limit node from the cascode drains up to the limiter drains
+    limit_y = 16.0
+    drains = [x for x, kind in zip(cascode.columns + limiter.columns, cascode.kinds + limiter.kinds)
+              if kind == "drain"]
+    drawing.box(MET2, min(drains) - 0.15, limit_y - 0.15, max(drains) + 0.15, limit_y + 0.15)
+    for x, kind in zip(cascode.columns, cascode.kinds):
+        if kind == "drain":
+            to_bus(drawing, x, cascode.top - 0.4, limit_y)
+    bus_vias(drawing, limit_y, (limiter, "drain"))
 
     # track switch
     hold_x = sheet_x1 - 0.8
@@ -911,36 +963,6 @@ def draw_stage2(layout):
         drawing.box(MET2, sheet_x2 - 0.9, y1, width, y2)
         sheet_tie(drawing, sheet_x2 - 0.7, y1, y2, MET2)
 
-    # reservoir under the array, a gate on the drain net over a vss channel
-    reservoir = mos_row(drawing, snap(sheet_x1 + 1.2), 1.6, "n", 12.0, 16.0, 2, gate_side="top")
-    for x in reservoir.columns:
-        to_rail(drawing, x, reservoir.bottom, rail)
-
-    # shunt diode under the array in its own well on the drain net
-    shunt = mos_row(drawing, snap(sheet_x1 + 4.0), 15.6, "p", 5.0, 0.35, 4, dummies=1, gate_side="bottom")
-    shunt_tap_x = snap(shunt.right + 0.3)
-    well_tap_column(drawing, shunt_tap_x, shunt.bottom, shunt.top)
-    drawing.box(NWELL, snap(shunt.left - 0.4), snap(shunt.bottom - 0.4), snap(shunt_tap_x + TAP_WIDTH + 0.4),
-                snap(shunt.top + 0.9))
-    for x, kind in zip(shunt.columns, shunt.kinds):
-        if kind == "drain":
-            drawing.box(MET1, x - 0.115, shunt.gate_y, x + 0.115, shunt.bottom)
-    shunt_vss_x = float(2 * round(((shunt.gates[0][0] + shunt.gates[-1][1]) / 2) / 2))
-    via1(drawing, shunt_vss_x, shunt.gate_y)
-    drawing.box(MET2, shunt_vss_x - 0.15, 0.4, shunt_vss_x + 0.15, shunt.gate_y)
-    via1(drawing, shunt_vss_x, 0.4)
-
-    # drain bus from the follower over the feeds, on met1 past the clocks, to the shunt and the reservoir gate
-    bus_end = snap(feed.right + 0.9)
-    drain_x = snap(reservoir.gates[0][0] + 0.4)
-    drawing.box(MET2, follower.columns[2] - 0.15, drain_y - 0.15, bus_end + 0.15, drain_y + 0.15)
-    via1(drawing, bus_end, drain_y)
-    drawing.box(MET1, bus_end - 0.13, drain_y - 0.15, drain_x + 0.13, drain_y + 0.15)
-    drawing.box(MET1, drain_x - 0.13, reservoir.gate_y, drain_x + 0.13, drain_y + 0.15)
-    via1(drawing, drain_x, drain_y)
-    drawing.box(MET2, drain_x - 0.15, drain_y - 0.15, shunt_tap_x + TAP_WIDTH / 2 + 0.15, drain_y + 0.15)
-    bus_vias(drawing, drain_y, (shunt, "source"))
-    via1(drawing, shunt_tap_x + TAP_WIDTH / 2, drain_y)
     return drawing
 
 
