@@ -378,6 +378,10 @@ def draw_bias(layout):
     park = (0.42, 0.15, 1)
     inverter = (0.42, 0.15, 1)
     filter_cap = {1: (20, 10, 2), 2: (10, 10, 1), 3: (20, 10, 2)}
+    feed = (4, 1, 1)
+    level = (0.42, 4, 1)
+    level_switch = (1, 0.15, 1)
+    line_cap = (24, 20, 2)
 
     space = 0.7
     gate_tab = 0.5
@@ -449,9 +453,27 @@ def draw_bias(layout):
     diodes = place(x, upper, "p", diode, units=diode_units, dummies=1, gate_side="bottom")
     x = snap(diodes.right + space)
     filter3 = place(x, upper, "p", filter_cap[3], gate_side="bottom")
-    well_right_end = snap(filter3.right + well_margin)
+    x = snap(filter3.right + space)
+    feed_row = place(x, upper, "p", feed, gate_side="bottom")
+    x = snap(feed_row.right + space)
+    park4 = place(x, upper, "p", park, gate_side="bottom")
+    well_right_end = snap(park4.right + well_margin)
     switch3_n = place(switch3_p.left, snap(mirror_top - switch[3][0] / switch[3][2]), "n", switch[3], first="drain")
-    width = snap(well_right_end + 0.6)
+
+    # right end: line 4 capacitor, level diode in its own well
+    # line 4 rises on one met2 riser right of the trunk ends, so it couples little to en and pgate
+    line4_x = snap(well_right_end + 0.3)
+    filter4 = place(snap(line4_x + 0.5), 1.2, "n", line_cap)
+    level_well_right = snap(line4_x - 0.4)
+    level_well_left = snap(level_well_right - bias_width(level) - 2 * well_margin)
+    level_well_bottom = 1.2
+    level_tap_y = snap(level_well_bottom + well_margin)
+    level_row = place(snap(level_well_left + well_margin), snap(level_tap_y + TAP_WIDTH + 0.4), "p", level,
+                      first="drain")
+    level_well_top = snap(level_row.gate_y + 0.5)
+    switch4 = place(snap(level_well_left - ndiff_to_well - bias_width(level_switch)),
+                    snap(middle(level_row) - level_switch[0] / 2), "n", level_switch)
+    width = snap(filter4.right + 0.6)
 
     # wells and taps
     # the wells reach under the gate straps of the pfet rows, so the long straps of the line
@@ -461,15 +483,16 @@ def draw_bias(layout):
     drawing.box(NWELL, well_right, well_bottom, well_right_end, snap(top - 0.05))
     tap_row(drawing, well_left + well_margin, well_left_end - well_margin, ntap_y, "n")
     tap_row(drawing, well_right + well_margin, well_right_end - well_margin, ntap_y, "n")
+    drawing.box(NWELL, level_well_left, level_well_bottom, level_well_right, level_well_top)
+    level_tap = tap_row(drawing, level_row.left, level_row.right, level_tap_y, "n")
     tap_row(drawing, 0.3, width - 0.3, 0.195, "p")
-    channel_tap = tap_row(drawing, 0.3, width - 0.3, tap_y, "p")
+    channel_tap = tap_row(drawing, 0.3, snap(filter4.left - 0.4), tap_y, "p")
 
-    # rails, and the channel tap tied to vss at both ends
+    # rails, and the channel tap tied to vss at the left end and at the line 4 capacitor
     drawing.pin(MET1, "vss", 0, 0, width, rail)
     drawing.pin(MET1, "vdd", 0, vdd_bottom, width, top)
-    drawing.box(MET1, 0.3, channel_tap - 0.145, snap(width - 0.3), channel_tap + 0.145)
-    for x in (0.45, snap(width - 0.45)):
-        bias_vertical(drawing, MET1, x, rail, snap(channel_tap + 0.145), width=0.3)
+    drawing.box(MET1, 0.3, channel_tap - 0.145, filter4.columns[0], channel_tap + 0.145)
+    bias_vertical(drawing, MET1, 0.45, rail, snap(channel_tap + 0.145), width=0.3)
 
     def to_vdd(x, y):
         drawing.box(MET1, x - 0.115, y, x + 0.115, vdd_bottom)
@@ -585,6 +608,36 @@ def draw_bias(layout):
         elif kind == "drain":
             drawing.box(MET1, x - 0.115, diodes.gate_y, x + 0.115, diodes.bottom)
     drop(sources[len(sources) // 2], diodes.gate_y, trunk_pgate)
+
+    # line 4 riser: feed, park, capacitor and level diode
+    feed_drain = feed_row.columns[1]
+    park4_source, park4_drain = park4.columns
+    to_vdd(feed_row.columns[0], feed_row.top)
+    to_vdd(park4_source, park4.top)
+    for x in (feed_drain, park4_drain):
+        via1(drawing, x, middle(park4))
+    bias_horizontal(drawing, MET2, feed_drain, line4_x, middle(park4))
+    drop(gate_centre(feed_row), feed_row.gate_y, trunk_pgate)
+    drop(gate_centre(park4), park4.gate_y, trunk_en)
+    for x in filter4.columns:
+        to_vss(x, filter4.bottom)
+    drawing.box(MET1, line4_x - 0.13, filter4.gate_y - 0.145, filter4.gates[0][0], filter4.gate_y + 0.145)
+    via1(drawing, line4_x, filter4.gate_y)
+    level_drain, level_source = level_row.columns
+    drawing.box(MET1, level_source - 0.115, level_tap, level_source + 0.115, level_row.bottom)
+    drawing.box(MET1, level_row.right, level_tap - 0.145, line4_x, level_tap + 0.145)
+    via1(drawing, line4_x, level_tap)
+    bias_vertical(drawing, MET2, line4_x, level_tap, top)
+    drawing.pin(MET2, "vcascode", line4_x - 0.2, snap(top - 0.6), line4_x + 0.2, top)
+
+    # level diode drain onto its gate, switch 4 down to vss
+    drawing.box(MET1, level_drain - 0.115, level_row.top, level_drain + 0.115, level_row.gate_y + 0.145)
+    drawing.box(MET1, level_drain - 0.115, level_row.gate_y - 0.145, level_row.gates[0][0],
+                level_row.gate_y + 0.145)
+    switch4_source, switch4_drain = switch4.columns
+    to_vss(switch4_source, switch4.bottom)
+    drawing.box(MET1, switch4_drain, middle(level_row) - 0.115, level_drain, middle(level_row) + 0.115)
+    drop(gate_centre(switch4), switch4.gate_y, trunk_en)
 
     # iref and en pins on the left edge, iref carried on met3 from the mirror gate strap
     iref_tap = snap(mirror.gates[0][0] + 0.3)
