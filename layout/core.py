@@ -1360,13 +1360,24 @@ def draw_top(layout, blocks):
         wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
         drawing.label(MET3, name, (x1 + x2) / 2, track_y)
 
-    # vbp1 carried on along its track to the stage-2 feed units
+    # vbp1 carried on along its track to the stage-2 limiter units
     x1, _ = port(stage1, "vbp1", stage1_x, 0.0)
     x2, y2 = port(stage2, "vbp1", stage2_x, 0.0)
     track_y = line_tracks["vbp1"]
     wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
     via2(drawing, x2, track_y)
     wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
+
+    # cascode line on a track of its own above vbp1
+    x1, y1 = port(bias, "vcascode", edge, bias_y)
+    x2, y2 = port(stage2, "vcascode", stage2_x, 0.0)
+    track_y = -0.85
+    wire(drawing, MET2, x1, y1, x1, track_y, 0.3)
+    via2(drawing, x1, track_y)
+    wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
+    via2(drawing, x2, track_y)
+    wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
+    drawing.label(MET3, "vcascode", (x1 + x2) / 2, track_y)
 
     # vdd plate under the pfet lines, and up under the vbp3 riser to the raised output follower
     vdd_x = 1.7
