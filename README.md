@@ -183,16 +183,16 @@ doc/layout.png from it.
 | Cell | Size (um) | Drawing |
 |---|---|---|
 | vetsample_stage1 | 69.7 x 25.0 | SF1 in its own n-well on its source, eight source units in one row with end dummies, TG1 in two fingers a device, C1 of two units in a ring of ten dummies |
-| vetsample_stage2 | 66.0 x 25.0 | SF2 and the four sink units each in one row with end dummies, the feed units in a vdd well, the shunt diode in its own well, the reservoir under C2, TG2, C2 of eight units in a ring of sixteen dummies, hold2 between vss guards |
+| vetsample_stage2 | 66.0 x 25.0 | SF2 and the four sink units each in one row with end dummies, the cascode beside SF2 in a deep n-well pocket with its p-well on the cascode's source, the three limiter units in the vdd well that closes the pocket's ring, TG2, C2 of eight units in a ring of sixteen dummies, hold2 between vss guards |
 | vetsample_output | 25.1 x 25.0 | SF3 in its own n-well on vout, three source units in one row with end dummies |
-| vetsample_bias | 88.9 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices, the pfet line capacitors at the two ends of the cell |
+| vetsample_bias | 134.3 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices, the pfet line capacitors at the two ends of the cell, the cascode line's level diode in its own well and its 4 pF capacitor at the right end |
 | vetsample_clocks | 60.8 x 8.7 | true and complement paths drawn as matched twins |
-| vetsample | 169.0 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks |
+| vetsample | 169.0 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks, vcascode on a track of its own above them |
 
 Every dummy finger of a follower has its gate on the follower's own source net. The hold
 capacitors are cap_mim_m3_1 units whose bottom plates form one vss sheet. Their dummies have
 both plates on vss, so LVS drops them as shorted devices. The top cell labels its ports and the
-nets that the benches probe (hold1, hold2, the four phases and the three bias lines).
+nets that the benches probe (hold1, hold2, the four phases and the four bias lines).
 
 ## Building and checking
 

@@ -294,13 +294,16 @@ above stage 1, with its four phases in a channel behind a vss shield.
 | vetsample_stage1 | 69.7 x 25.0 | 1741 |
 | vetsample_stage2 | 66.0 x 25.0 | 1650 |
 | vetsample_output | 25.1 x 25.0 | 626 |
-| vetsample_bias | 88.9 x 20.6 | 1827 |
+| vetsample_bias | 134.3 x 20.6 | 2760 |
 | vetsample_clocks | 60.8 x 8.7 | 526 |
 | vetsample | 169.0 x 62.6 | 10575 |
 
 Each hold capacitor is an array of cap_mim_m3_1 units inside a ring of dummy units with both
 plates on vss. The followers and the current sources have dummy fingers at both ends and one
 gate orientation, and every dummy of a follower has its gate on the follower's own source net.
+The stage-2 cascode sits beside SF2 in the same orientation, in a deep n-well pocket whose n-well
+ring is tied to vdd and whose p-well is tapped to the cascode's source. The 4 pF line capacitor of
+vcascode takes the right end of the bias block.
 DRC and LVS pass on every block and on the top cell (signoff/vetsample_core.toml).
 
 ## Known limits
