@@ -29,51 +29,56 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit f3eddda (`bash .ci/run` in a
-fresh clone with an empty HOME, 706 s on 8 cores), which ran `signoff run` on every configuration
+The extracted and model figures come from the whole CI run of commit 2614033 (`bash .ci/run` in a
+fresh clone with an empty HOME, 988 s on 8 cores), which ran `signoff run` on every configuration
 in signoff/. The drawn-core and crossing configurations ended SIGNOFF PASS. signoff/vetsample.toml
 ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
-signoff/pending with its best figure. The stretch row sfdr is unmet at ff_hot and is listed there
-too. Every binding row of the specification is met. Every bench that instantiates vetsample
-simulated the flat extraction of the drawn top cell, and the noise bench and the model bench's
-block simulations the extractions of the blocks alone. The levels bench, which no row uses, was
-not run. The schematic figures come from `signoff sim --schematic` of each bench at each corner
-on the same commit. Every block is drawn, so the schematic carries no wire loads or n-well
-estimates. The noise figure is an estimate from .noise plus the kT/C of both hold capacitors. The
-linearity, sine, supply and model figures are referred to the input (divided by the fitted gain
-when that gain is below one), so they read directly against half an LSB of the input window.
+signoff/pending with its best figure. The stretch row sfdr is unmet at ss_hot and ff_hot and is
+listed there too. Every binding row of the specification is met. Every bench that instantiates
+vetsample simulated the flat extraction of the drawn top cell, and the noise bench and the model
+bench's block simulations the extractions of the blocks alone. The levels bench, which no row
+uses, was not run in CI. The schematic figures come from `signoff sim --schematic` of each bench
+at each corner on the same commit (the model bench was not run on the schematic). Every block is
+drawn, so the schematic carries no wire loads or n-well estimates. The noise figure is an
+estimate from .noise plus the kT/C of both hold capacitors. The linearity, sine, supply and model
+figures are referred to the input (divided by the fitted gain when that gain is below one), so
+they read directly against half an LSB of the input window.
 
 | Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| power | at most 150 uW | 134.72 | tt | | 129.93 | met on the extraction |
-| linearity | at most 3 mV | 1.775 | ff_hot | 0.853 to 1.775 | 2.056 (ff_hot) | met on the extraction |
-| settling | at most 3 mV | 1.104 | ss_cold | 0.221 to 1.104 | 0.764 (ff_hot) | met on the extraction |
-| noise | at most 600 uV | 427.9 | tt, 105 C | 380.9 to 427.9 | 408.7 (27 C) | met on the extraction (estimate) |
-| offset_sigma | at most 4 mV | 2.898 | tt, sigma of 30 samples | | 2.89 | met on the extraction |
-| powerup | at most 3 mV | 0.0049 | ss_cold | 1.9e-05 to 0.0049 | 0.0012 (ss_hot) | met on the extraction |
-| saturation_margin | at least 50 mV | 98.7 | ff_hot | 98.7 to 239.8 | 97.1 (ff_hot) | met on the extraction |
-| output_low | at least 0.3 V | 0.431 | ff_hot | 0.431 to 1.177 | 0.430 | met on the extraction |
-| output_high | at most 1.55 V | 1.487 | ss_cold | 0.699 to 1.487 | 1.488 | met on the extraction |
-| function_typical | at most 3.125 mV | 0.900 | tt | | 1.365 | met on the extraction |
-| function | at most 3.125 mV | 1.526 | ff_hot | 0.725 to 1.526 | 1.855 (ss_hot) | met on the extraction |
-| model_agreement | at most 0.5 mV | 0.264 | ff_hot | 0.029 to 0.264 | | met, model against the extraction |
-| linearity_model | at most 3 mV | 2.025 | ff_hot | 0.850 to 2.025 | | met on the model |
-| sfdr | at least 48 dB | 45.96 | ff_hot | 45.96 to 49.07 | | missed on the model at ff_hot (stretch) |
-| powerdown_current | at most 100 nA | 1.140 | ff_hot | | | met on the extraction (stretch) |
-| offset | no limit | 577.4 mV | tt | 165.2 to 931.7 | | measured on the extraction (stretch) |
-| gain | no limit | 0.734 V/V | tt | 0.671 to 0.774 | | measured on the extraction (stretch) |
-| area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 1827, 1741, 1650, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
-| settling_margin | at most 2 mV | 1.104 | ss_cold | 0.221 to 1.104 | 0.764 (ff_hot) | met on the extraction |
-| supply_rejection | at least 30 dB | 28.16 | ss_hot | 28.16 to 29.81 | 32.84 (ss_hot) | missed on the extraction, pending |
-| line_excursion | at most 8 mV | 5.553 | ff_hot | 3.449 to 5.553 | 4.360 (ff_hot) | met on the extraction |
+| power | at most 150 uW | 122.09 | tt | | 117.29 | met on the extraction |
+| linearity | at most 3 mV | 1.905 | ff_hot | 0.498 to 1.905 | 2.192 (ff_hot) | met on the extraction |
+| settling | at most 3 mV | 0.624 | ff_hot | 0.484 to 0.624 | 0.896 (ff_hot) | met on the extraction |
+| noise | at most 600 uV | 427.3 | tt, 105 C | 381.0 to 427.3 | 458.0 (105 C) | met on the extraction (estimate) |
+| offset_sigma | at most 4 mV | 2.917 | tt, sigma of 30 samples | | 3.17 | met on the extraction |
+| powerup | at most 3 mV | 0.365 | ff_hot | 0.030 to 0.365 | 0.345 (ff_hot) | met on the extraction |
+| saturation_margin | at least 50 mV | 76.6 | ss_cold | 76.6 to 208.7 | 77.4 (ss_cold) | met on the extraction |
+| output_low | at least 0.3 V | 0.432 | ff_hot | 0.432 to 1.176 | 0.431 | met on the extraction |
+| output_high | at most 1.55 V | 1.484 | ss_cold | 0.701 to 1.484 | 1.485 | met on the extraction |
+| function_typical | at most 3.125 mV | 1.050 | tt | | 1.297 | met on the extraction |
+| function | at most 3.125 mV | 1.779 | ff_hot | 0.607 to 1.779 | 1.730 (ss_hot) | met on the extraction |
+| model_agreement | at most 0.5 mV | 0.285 | ss_cold | 0.030 to 0.285 | | met, model against the extraction |
+| linearity_model | at most 3 mV | 2.148 | ff_hot | 0.468 to 2.148 | | met on the model |
+| sfdr | at least 48 dB | 45.42 | ff_hot | 45.42 to 56.37 | | missed on the model at ss_hot and ff_hot (stretch) |
+| powerdown_current | at most 100 nA | 1.203 | ff_hot | | | met on the extraction (stretch) |
+| offset | no limit | 577.1 mV | tt | 166.4 to 929.7 | | measured on the extraction (stretch) |
+| gain | no limit | 0.734 V/V | tt | 0.673 to 0.771 | | measured on the extraction (stretch) |
+| area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 2760, 1741, 1650, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
+| power_budget | at most 125 uW | 122.09 | tt | | 117.29 | met on the extraction |
+| settling_margin | at most 2 mV | 0.624 | ff_hot | 0.484 to 0.624 | 0.896 (ff_hot) | met on the extraction |
+| supply_rejection | at least 30 dB | 28.44 | ss_hot | 28.44 to 29.86 | 33.25 (ss_hot) | missed on the extraction, pending |
+| line_excursion | at most 8 mV | 5.544 | ff_hot | 3.442 to 5.544 | 4.329 (ff_hot) | met on the extraction |
 | phase_gap | at least 0.5 ns | 2.837 | ff_hot | 2.837 to 4.493 | 1.796 (tt) | met on the extraction |
 | phase_gap_release | at least 0.5 ns | 2.687 | ff_hot | 2.687 to 4.097 | 1.695 (tt) | met on the extraction |
 | phase_skew | at most 0.1 ns | 0.072 | ss_cold | 0.031 to 0.072 | 0.026 (ss_hot) | met on the extraction |
 
 The corners are tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 105 C) and ff_hot (ff,
-1.89 V, 105 C), with the passives high at the slow corners and low at ff_hot. The last six rows
-are the project's own. settling_margin holds the settle figure at 2 mV, so that the difference of
-a pseudo-differential pair, which adds a rising and a falling error, still has room. The settle
+1.89 V, 105 C), with the passives high at the slow corners and low at ff_hot. The last seven rows
+are the project's own. power_budget holds the power at 125 uW, so that two channels on one bias
+block fit the pseudo-differential budget. It was 134.72 uW in the whole CI run of commit f3eddda,
+when SF2's drain node was held by a shunt on a spare 8 uA; an nfet cascode that carries SF2's own
+current now holds it. settling_margin holds the settle figure at 2 mV, so that the difference of a
+pseudo-differential pair, which adds a rising and a falling error, still has room. The settle
 bench holds each level for six samples, so every reference read is undisturbed. supply_rejection
 is 20 mV peak of ripple at 1.09 MHz on vdd over the tone of the held output referred to the
 input, with the input at 0.4 V and en and clk from clean drivers. line_excursion bounds the kick
@@ -81,23 +86,24 @@ of a full-scale step on the bias lines, read at the settle bench's reads. The cl
 the clock generator into its switch loads. The whole circuit is 169.0 by 62.6 um (10575 um2,
 bounding box of the top cell).
 
-supply_rejection is missed by 0.2 to 1.8 dB on the extraction, while the schematic reads 32.8 to
-33.2 dB. Three attempts are recorded in doc/failures.md: SF2 on a drain node of its own (from
+supply_rejection is missed by 0.1 to 1.6 dB on the extraction, while the schematic reads 33.25 to
+33.59 dB. Three attempts are recorded in doc/failures.md: SF2 on a drain node of its own (from
 21.4 to 24.9 dB at ff_hot), bias lines that follow the supply (short line switches, larger pfet
 line capacitors, a vdd plate under the line tracks), and a two-finger TG1 whose hold1 junction in
-the vdd well is halved. Most of the remaining tone is the output source current, because vbp3
-falls about 1.5% short of the ripple through the wiring and gate capacitance that the line meets
-in the stage blocks. Pfet line capacitors three times the vbn2 one reached 29.80, 30.06, 28.80 and
-29.20 dB, but left the release from power-down at 2.99 mV at ss_cold for one phase of clk, so the
-kept design uses twice.
+the vdd well is halved. The cascode then raised every corner by 0.05 to 0.29 dB against the run
+of commit f3eddda. Most of the remaining tone is the output source current, because vbp3 falls
+about 1.5% short of the ripple through the wiring and gate capacitance that the line meets in
+the stage blocks. Pfet line capacitors three times the vbn2 one reached 29.80, 30.06, 28.80 and
+29.20 dB with the old drain node, but left the release from power-down at 2.99 mV at ss_cold for
+one phase of clk, so the kept design uses twice.
 
 The crossing configuration (signoff/vetsample_crossings.toml) holds the rows that missed at
-sf_cold or fs_hot before they were mended, and the same run met all four on the extraction. The
-least margin is the stage-2 sink's 52.1 mV at fs_hot, down from 58.5 mV, because SF2's lower
-drain raises its Vgs. The drawn-core configuration (signoff/vetsample_core.toml) passed DRC and
-LVS on every block and on the top cell, caught the planted layout fault, and met its settling row
-on the top cell's extraction. doc/crossings.md records `make crossings` and `make releases` on
-this release.
+sf_cold or fs_hot before they were mended, and the line row, which the kick on vbn2 came close to
+at fs_hot. The same run met all five on the extraction. The least margin is the stage-2 sink's
+52.9 mV at fs_hot, and the line excursion there reads 7.48 mV. The drawn-core configuration
+(signoff/vetsample_core.toml) passed DRC and LVS on every block and on the top cell, caught the
+planted layout fault, and met its settling row on the top cell's extraction. doc/crossings.md
+records `make crossings` and `make releases` on this release's circuit.
 
 ### Model
 
@@ -107,19 +113,20 @@ extraction, and runs the model's own ramps and sine. In the same run it gave:
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
 |---|---|---|---|---|---|
-| tt | 0.029 | 1.227 | 1.229 | 49.07 | 49.26 |
-| ss_cold | 0.162 | 0.850 | 0.853 | 49.04 | 51.53 |
-| ss_hot | 0.049 | 1.387 | 1.406 | 48.09 | 48.39 |
-| ff_hot | 0.264 | 2.025 | 1.775 | 45.96 | 47.47 |
+| tt | 0.030 | 1.180 | 1.181 | 49.17 | 49.57 |
+| ss_cold | 0.285 | 0.468 | 0.498 | 56.37 | 55.41 |
+| ss_hot | 0.051 | 1.541 | 1.556 | 47.14 | 47.32 |
+| ff_hot | 0.247 | 2.148 | 1.905 | 45.42 | 46.47 |
 
 The second harmonic is the largest spur of both at every corner. The sfdr row is a stretch row
-and gates nothing, and is now missed only at ff_hot. SF2's drain node lowered stage 2's bow (from
-1.15 to 0.97 mV at ff_hot), which raised the SFDR by about 1 dB at every corner. Three sizings of
-TG1 set against stage 2's curvature were tried (doc/failures.md); the one that did most for the
-second harmonic takes the stage-2 sink's margin at fs_hot under 50 mV, so TG1 keeps its widths.
-The bow of each stage, from the model's fits in the same run, is in the datasheet. The planted
-fault stage1_nfet_only (TG1 without its pfet) moved the model's INL to 81.4 mV at tt in the same
-run, so it is caught with the other three planted faults.
+and gates nothing, and is missed at ss_hot and ff_hot. With the cascode, SF2's drain sits lower,
+at 0.85 to 0.96 V, and stage 2's bow fell at tt and ss_cold and rose at ss_hot and ff_hot (0.97 to
+1.08 mV at ff_hot against the run of commit f3eddda), which moved the SFDR by +0.1, +7.3, -1.0 and
+-0.5 dB. Three sizings of TG1 set against stage 2's curvature were tried (doc/failures.md); the
+one that did most for the second harmonic takes the stage-2 sink's margin at fs_hot under 50 mV,
+so TG1 keeps its widths. The bow of each stage, from the model's fits in the same run, is in the
+datasheet. The planted fault stage1_nfet_only (TG1 without its pfet) moved the model's INL to
+81.4 mV at tt in the same run, so it is caught with the other three planted faults.
 
 ### Offset sigma by device group
 

@@ -3,7 +3,7 @@
 vetsample is a single-ended track-and-hold for the windowed flash error ADC in the digital buck
 controller of a SKY130 power-management chip. It samples a 0.2 to 0.6 V input, fed through the
 controller's 20 kOhm output divider, at 10 MS/s, and holds each sample for a 0.5 pF comparator
-array. It draws 135 uW from a 1.8 V supply at 27 C, reference branch included. Offset and gain
+array. It draws 122 uW from a 1.8 V supply at 27 C, reference branch included. Offset and gain
 are removed by the controller's reference trim, so the circuit is specified for what trim cannot
 remove: nonlinearity, settling, noise, mismatch spread and recovery from power-down. The held
 output stays within half an LSB of a 6-bit, 400 mV window (3.125 mV) of an endpoint line at
@@ -110,14 +110,16 @@ With en low, both phases are held low, so both switches are open, the bias lines
 their rails and the circuit draws leakage only. The controller switches the reference off
 upstream of iref with the same en. The clock may keep running. en may rise at any phase of clk:
 the clock generator bench releases it at eight phases and the least non-overlap gap after a
-release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 0.005 mV of the
-same sample of a run that never entered power-down at every corner, and within 0.095 mV (ss_cold)
-and 0.143 mV (sf_cold) when en is released at any of eight phases of clk (doc/crossings.md). The
-parked pfet lines slew back on the 8 uA of the diode branch, so their capacitors set this margin.
+release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 0.37 mV of the same
+sample of a run that never entered power-down at every corner, and within 0.28 mV (tt) and
+0.045 mV (sf_cold) when en is released at any of eight phases of clk at tt, ss_cold and sf_cold
+(doc/crossings.md). The parked pfet lines slew back on the 8 uA of the diode branch, so their
+capacitors set this margin. The cascode line is parked at vdd, close to its level, and comes down
+through its level diode.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run of commit f3eddda (`bash .ci/run` in a fresh clone with
+Every figure comes from the whole CI run of commit 2614033 (`bash .ci/run` in a fresh clone with
 an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat
 extraction (capacitance only) of the drawn top cell in every bench that instantiates vetsample,
 and the extractions of the blocks alone in the noise bench and in the model bench's block
@@ -128,32 +130,35 @@ which is below one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| power (uW) | at most 150 | 134.72 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
-| linearity (mV) | at most 3 | 1.229 | 0.853 | 1.406 | 1.775 | extraction, 64-sample ramp |
-| settling (mV) | at most 3 | 0.221 | 1.104 | 0.952 | 0.665 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
-| noise (uV rms) | at most 600 | 380.9 (27 C), 427.9 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
-| offset_sigma (mV) | at most 4 | 2.898 | | | | extraction, 30 fixed-seed mismatch samples |
-| powerup (mV) | at most 3 | 1.9e-5 | 4.9e-3 | 1.9e-3 | 5.3e-4 | extraction, first sample 1 us after en rises |
-| saturation_margin (mV) | at least 50 | 239.8 | 105.8 | 154.2 | 98.7 | extraction, shadow devices |
-| output_low (V) | at least 0.3 | 0.831 | 1.177 | 0.639 | 0.431 | extraction, 0.2 V in |
-| output_high (V) | at most 1.55 | 1.124 | 1.487 | 0.942 | 0.699 | extraction, 0.6 V in |
-| function_typical (mV) | at most 3.125 | 0.900 | | | | extraction, 64 samples of a 1.1 MHz sine |
-| function (mV) | at most 3.125 | 0.900 | 0.725 | 1.273 | 1.526 | extraction, as function_typical |
-| model_agreement (mV) | at most 0.5 | 0.029 | 0.162 | 0.049 | 0.264 | model against the extraction, 64-sample ramp |
-| linearity_model (mV) | at most 3 | 1.227 | 0.850 | 1.387 | 2.025 | model, 1024-sample ramp |
-| sfdr (dB), stretch | at least 48 | 49.07 | 49.04 | 48.09 | 45.96 | model, 1024 samples at 2.393 MHz, 400 mVpp |
-| powerdown_current (nA), stretch | at most 100 | | | | 1.140 | extraction, en low, clock running |
-| settling_margin (mV), own row | at most 2 | 0.221 | 1.104 | 0.952 | 0.665 | extraction, the settling figure |
-| supply_rejection (dB), own row | at least 30 | 29.40 | 29.81 | 28.16 | 28.64 | extraction, see Supply rejection |
-| line_excursion (mV), own row | at most 8 | 3.895 | 3.449 | 4.708 | 5.553 | extraction, settle bench |
+| power (uW) | at most 150 | 122.09 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
+| linearity (mV) | at most 3 | 1.181 | 0.498 | 1.556 | 1.905 | extraction, 64-sample ramp |
+| settling (mV) | at most 3 | 0.487 | 0.555 | 0.484 | 0.624 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
+| noise (uV rms) | at most 600 | 381.0 (27 C), 427.3 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
+| offset_sigma (mV) | at most 4 | 2.917 | | | | extraction, 30 fixed-seed mismatch samples |
+| powerup (mV) | at most 3 | 0.256 | 0.030 | 0.222 | 0.365 | extraction, first sample 1 us after en rises |
+| saturation_margin (mV) | at least 50 | 208.7 | 76.6 | 114.7 | 99.9 | extraction, shadow devices |
+| output_low (V) | at least 0.3 | 0.830 | 1.176 | 0.640 | 0.432 | extraction, 0.2 V in |
+| output_high (V) | at most 1.55 | 1.124 | 1.484 | 0.943 | 0.701 | extraction, 0.6 V in |
+| function_typical (mV) | at most 3.125 | 1.050 | | | | extraction, 64 samples of a 1.1 MHz sine |
+| function (mV) | at most 3.125 | 1.050 | 0.607 | 1.100 | 1.779 | extraction, as function_typical |
+| model_agreement (mV) | at most 0.5 | 0.030 | 0.285 | 0.051 | 0.247 | model against the extraction, 64-sample ramp |
+| linearity_model (mV) | at most 3 | 1.180 | 0.468 | 1.541 | 2.148 | model, 1024-sample ramp |
+| sfdr (dB), stretch | at least 48 | 49.17 | 56.37 | 47.14 | 45.42 | model, 1024 samples at 2.393 MHz, 400 mVpp |
+| powerdown_current (nA), stretch | at most 100 | | | | 1.203 | extraction, en low, clock running |
+| power_budget (uW), own row | at most 125 | 122.09 | | | | extraction, the power figure |
+| settling_margin (mV), own row | at most 2 | 0.487 | 0.555 | 0.484 | 0.624 | extraction, the settling figure |
+| supply_rejection (dB), own row | at least 30 | 29.58 | 29.86 | 28.44 | 28.88 | extraction, see Supply rejection |
+| line_excursion (mV), own row | at most 8 | 3.901 | 3.442 | 4.698 | 5.544 | extraction, settle bench |
 | phase_gap (ns), own row | at least 0.5 | 2.962 | 3.424 | 4.493 | 2.837 | extraction of the clock generator |
 | phase_gap_release (ns), own row | at least 0.5 | 2.810 | 3.252 | 4.097 | 2.687 | extraction of the clock generator |
 | phase_skew (ns), own row | at most 0.1 | 0.044 | 0.072 | 0.072 | 0.031 | extraction of the clock generator |
 
 Every binding row is met at every corner. The project's own row supply_rejection is missed at
-every corner, by 0.2 to 1.8 dB, and the stretch row sfdr at ff_hot. Both are listed in
+every corner, by 0.1 to 1.6 dB, and the stretch row sfdr at ss_hot and ff_hot. Both are listed in
 signoff/pending with their best figures, so the configuration signoff/vetsample.toml ended
-SIGNOFF OPEN in that run. The drawn-core and crossing configurations ended SIGNOFF PASS.
+SIGNOFF OPEN in that run. The drawn-core and crossing configurations ended SIGNOFF PASS. Power
+was 134.72 uW before stage 2's drain node was held by the cascode (whole CI run of commit
+f3eddda).
 
 ![Endpoint error of the 64-sample ramp at each corner, extraction](inl.png)
 
@@ -167,20 +172,20 @@ is 0.6 to 1.2.
 
 | Corner | Offset (mV) | Gain (V/V) |
 |---|---|---|
-| tt | 577.4 | 0.734 |
-| ss_cold | 931.7 | 0.774 |
-| ss_hot | 390.5 | 0.756 |
-| ff_hot | 165.2 | 0.671 |
+| tt | 577.1 | 0.734 |
+| ss_cold | 929.7 | 0.771 |
+| ss_hot | 391.7 | 0.757 |
+| ff_hot | 166.4 | 0.673 |
 
-These come from the ramp bench on the extraction in the whole CI run of commit f3eddda.
+These come from the ramp bench on the extraction in the whole CI run of commit 2614033.
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run. The
 noise figure is therefore an estimate: the .noise of the signal blocks held in track at DC from
 vin to vout, integrated and referred to the input, plus the kT/C of C1 and of C2 referred to the
-input. It reads 380.9 uV at tt and 27 C and 427.9 uV at tt and 105 C on the extraction, against the
-limit of 600 uV.
+input. It reads 381.0 uV at tt and 27 C and 427.3 uV at tt and 105 C on the extraction, against the
+limit of 600 uV (whole CI run of commit 2614033).
 
 ## Supply rejection
 
@@ -193,11 +198,14 @@ inputs. A controller whose en and clk carry the same ripple was not simulated.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| rejection on the extraction (dB) | 29.40 | 29.81 | 28.16 | 28.64 |
-| rejection on the schematic (dB) | 32.98 | 33.13 | 32.84 | 33.17 |
+| rejection on the extraction (dB) | 29.58 | 29.86 | 28.44 | 28.88 |
+| rejection on the schematic (dB) | 33.28 | 33.26 | 33.25 | 33.59 |
+| extraction with the old drain node (dB) | 29.40 | 29.81 | 28.16 | 28.64 |
 
-The extraction figures come from the whole CI run of commit f3eddda, and the schematic figures
-from `signoff sim --schematic` of the supply bench on the same commit. The project's own limit of
+The extraction figures come from the whole CI run of commit 2614033, the schematic figures from
+`signoff sim --schematic` of the supply bench on the same commit, and the old drain node's from
+the whole CI run of commit f3eddda. The cascode that now holds stage 2's drain node raised the
+figure at every corner. The project's own limit of
 30 dB is missed on the extraction at every corner. Most of the remaining tone is the output
 source current: vbp3 falls about 1.5% short of the ripple through the wiring and gate
 capacitance of the line, and vout follows the current. The attempts that brought the rejection
@@ -224,14 +232,14 @@ sine on the top cell's extraction, and the model's own ramps and sine.
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
 |---|---|---|---|---|---|
-| tt | 0.029 | 1.227 | 1.229 | 49.07 | 49.26 |
-| ss_cold | 0.162 | 0.850 | 0.853 | 49.04 | 51.53 |
-| ss_hot | 0.049 | 1.387 | 1.406 | 48.09 | 48.39 |
-| ff_hot | 0.264 | 2.025 | 1.775 | 45.96 | 47.47 |
+| tt | 0.030 | 1.180 | 1.181 | 49.17 | 49.57 |
+| ss_cold | 0.285 | 0.468 | 0.498 | 56.37 | 55.41 |
+| ss_hot | 0.051 | 1.541 | 1.556 | 47.14 | 47.32 |
+| ff_hot | 0.247 | 2.148 | 1.905 | 45.42 | 46.47 |
 
 The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
 64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
-corner. All figures are from the whole CI run of commit f3eddda.
+corner. All figures are from the whole CI run of commit 2614033.
 
 The quadratic term of each fitted stage, over the span that the stage sees, bows the held output
 from its endpoint line. `make figures` prints this table from the model's fits of the same run
@@ -239,46 +247,49 @@ from its endpoint line. `make figures` prints this table from the model's fits o
 
 | Source of the bow | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| stage 2 transfer | 0.81 | 0.79 | 0.80 | 0.97 |
-| stage 1 hold step | 0.32 | 0.32 | 0.39 | 0.68 |
-| stage 1 transfer | 0.01 | -0.19 | 0.06 | 0.15 |
-| stage 2 hold step | 0.02 | 0.01 | 0.01 | 0.06 |
-| output follower transfer | 0.05 | -0.10 | 0.11 | 0.13 |
-| sum | 1.21 | 0.81 | 1.36 | 2.00 |
+| stage 2 transfer | 0.78 | 0.47 | 0.93 | 1.08 |
+| stage 1 hold step | 0.31 | 0.19 | 0.42 | 0.71 |
+| stage 1 transfer | 0.02 | -0.19 | 0.06 | 0.15 |
+| stage 2 hold step | 0.01 | -0.02 | 0.00 | 0.06 |
+| output follower transfer | 0.05 | -0.10 | 0.10 | 0.13 |
+| sum | 1.16 | 0.35 | 1.52 | 2.12 |
 
 For a quadratic transfer the second harmonic of a full-scale sine is half the bow, so the sum
 sets most of the second harmonic, and the dynamic terms of stage 1's aperture and stage 2's
-large steps add to it. Stage 2's transfer is the largest share at every corner. SF2 on its own
-drain node bows less than SF2 on vdd did (1.15 mV at ff_hot in the run before it), which raised
-the SFDR by about 1 dB at every corner.
+large steps add to it. Stage 2's transfer is the largest share at every corner. With the
+cascode, SF2's drain sits at 0.85 to 0.96 V instead of one pfet Vsg above vss (up to 1.1 V), and
+its bow fell at tt and ss_cold and rose at ss_hot and ff_hot (0.97 to 1.08 mV at ff_hot against
+the whole CI run of commit f3eddda). The SFDR rose at tt and ss_cold and fell by about 1 dB at
+ss_hot and by 0.5 dB at ff_hot.
 
 ![Spectrum of the model's 1024 held samples at tt](spectrum.png)
 
 | Fitted at | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| stage-1 time constant (ns) | 1.84 | 1.78 | 2.12 | 1.82 |
-| stage-1 aperture at mid-level (ns) | 1.76 | 1.68 | 1.51 | 1.91 |
-| stage-1 aperture slope (ns/V) | 1.16 | 0.76 | 1.39 | 0.15 |
-| stage-2 time constant, rise and fall (ns) | 6.46, 6.77 | 3.29, 6.54 | 6.28, 6.67 | 6.92, 7.50 |
-| stage-2 feedthrough of hold1 in hold | 0.0021 | 0.0018 | 0.0016 | 0.0029 |
-| output time constant, rise and fall (ns) | 10.96, 10.73 | 10.51, 9.93 | 12.54, 12.38 | 11.64, 11.49 |
+| stage-1 time constant (ns) | 1.85 | 1.79 | 2.13 | 1.82 |
+| stage-1 aperture at mid-level (ns) | 1.90 | 1.80 | 1.76 | 2.08 |
+| stage-1 aperture slope (ns/V) | 1.25 | 0.88 | 1.54 | 0.17 |
+| stage-2 time constant, rise and fall (ns) | 6.52, 6.71 | 6.03, 6.41 | 5.74, 6.53 | 6.89, 7.47 |
+| stage-2 feedthrough of hold1 in hold | 0.0021 | 0.0018 | 0.0016 | 0.0030 |
+| output time constant, rise and fall (ns) | 10.96, 10.74 | 10.50, 9.94 | 12.54, 12.38 | 11.64, 11.50 |
 
 The planted fault stage1_nfet_only leaves TG1 without its pfet in the schematic and the layout.
 The model bench then fits the stage-1 transfer that the nfet alone leaves, and in the same run
 the model's 1024-sample ramp read an INL of 81.4 mV at tt against the 3 mV limit, with three of
 the four corners over it, so the fault is caught. At ff_hot, where hold1 sits lowest, the nfet
-alone carries it and the model read 1.57 mV.
+alone carries it and the model read 1.64 mV.
 
 ## Crossings
 
 The locked corners do not cover every combination of the specification's ranges. `make
 crossings` ran the whole circuit and the blocks at six more corners (sf_cold, fs_hot, ff at 1.71
 V and 105 C, tt at 1.71 V and -40 C, ss_cold with the passives low, ff_hot with the passives
-high) on the extraction of this release, and every row was met (doc/crossings.md). The least
-margin is the stage-2 sink's saturation margin at fs_hot, 52.1 mV against 50 mV, where the fast
-pfet followers put hold2 lowest and the slow nfet needs the most Vdsat. The largest line
-excursion is 7.53 mV on vbn2 at fs_hot. sf_cold and fs_hot stay in CI as the crossing
-configuration, which met all four of its rows in the run named above.
+high) on the extraction of this release's circuit, and every row was met (doc/crossings.md).
+The least margin is the stage-2 sink's saturation margin at fs_hot, 52.9 mV against 50 mV, where
+the fast pfet followers put hold2 lowest and the slow nfet needs the most Vdsat. The cascode
+line's feed has 60.7 mV at sf_cold. The largest line excursion is 7.48 mV on vbn2 at fs_hot.
+sf_cold and fs_hot stay in CI as the crossing configuration, which met all five of its rows in
+the run named above.
 
 ## Layout
 
@@ -308,17 +319,18 @@ DRC and LVS pass on every block and on the top cell (signoff/vetsample_core.toml
 
 ## Known limits
 
-- Supply ripple on vdd reaches the held output 28.2 to 29.8 dB below the input on the extraction,
+- Supply ripple on vdd reaches the held output 28.4 to 29.9 dB below the input on the extraction,
   short of the project's 30 dB. The bench drives en and clk cleanly.
-- The second harmonic limits the SFDR at 2.4 MHz to 46.0 dB at ff_hot on the model (47.5 dB on
-  the transistors), short of the 48 dB stretch row there; the other corners meet it. Most of it
+- The second harmonic limits the SFDR at 2.4 MHz to 45.4 dB at ff_hot and 47.1 dB at ss_hot on
+  the model (46.5 and 47.3 dB on the transistors), short of the 48 dB stretch row there; tt and
+  ss_cold meet it. Most of it
   is the static bow of the transfer, chiefly the curvature of SF2 in weak inversion.
-- Offset (165 to 932 mV) and gain (0.671 to 0.774) move widely with the corner. The controller's
+- Offset (166 to 930 mV) and gain (0.673 to 0.771) move widely with the corner. The controller's
   trim removes them, and the gain stays inside its 0.6 to 1.2 range.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis.
 - The extraction is of capacitance only. Wire resistance is not simulated.
 - The crossings beyond the four locked corners were run once, not in CI, except sf_cold and
-  fs_hot. The least margin found is the stage-2 sink's 52.1 mV at fs_hot.
+  fs_hot. The least margin found is the stage-2 sink's 52.9 mV at fs_hot.
 - The model is fitted only at the four locked corners, covers inputs from 0.19 to 0.61 V, and
   holds no mismatch, noise, supply ripple, power-down or recovery. Its stage-1 fit lumps the
   20 kOhm source into the time constant and the aperture, and leaves up to 0.8 mV (ss_hot) of
