@@ -464,3 +464,19 @@ approach of hold2. Three pfet units on vbp1 between vdd and the cascode's drain 
 sit in triode at 8 uA with 47 to 57 mV across them and cap the current near 12 uA. Four units read
 0.79 mV at ss_cold and three read 0.28 mV. They burn no spare current, and the reservoir is gone.
 Power at tt is 117.3 uW on the schematic, against 129.9 uW for the old circuit.
+
+On the extraction, in the whole CI run of commit 2614033 against that of commit f3eddda (old
+drain node), at tt, ss_cold, ss_hot and ff_hot:
+
+| Figure | Old drain node | Cascode |
+|---|---|---|
+| supply rejection (dB) | 29.40, 29.81, 28.16, 28.64 | 29.58, 29.86, 28.44, 28.88 |
+| settling (mV) | 0.221, 1.104, 0.952, 0.665 | 0.487, 0.555, 0.484, 0.624 |
+| linearity (mV) | 1.229, 0.853, 1.406, 1.775 | 1.181, 0.498, 1.556, 1.905 |
+| power at tt (uW) | 134.72 | 122.09 |
+
+The supply figure rose at every corner, so it did not fall, but it is still short of the 30 dB
+row. The stage-2 sink's margin at fs_hot rose from 52.1 to 52.9 mV, and the line excursion there
+fell from 7.53 to 7.48 mV (`make crossings`, doc/crossings.md). The SFDR on the model fell at
+ss_hot (48.09 to 47.14 dB) and ff_hot (45.96 to 45.42 dB), because SF2's lower drain bows its
+transfer more when it is hot.
