@@ -865,6 +865,15 @@ def pocket(drawing, x1, y1, x2, y2):
     return outer
 
 
+def gate_down_to_pin(drawing, x, gate_y, name):
+    """A gate strap taken down on met3 at x to a met2 pin on the bottom edge."""
+    via1(drawing, x, gate_y)
+    via2(drawing, x, gate_y)
+    drawing.box(MET3, x - 0.15, 0.3, x + 0.15, gate_y)
+    via2(drawing, x, 0.3)
+    drawing.pin(MET2, name, x - 0.25, 0.0, x + 0.25, 0.6)
+
+
 def draw_stage2(layout):
     drawing = Drawing(layout, "vetsample_stage2")
     height = 25.0
@@ -929,12 +938,7 @@ def draw_stage2(layout):
                   snap(body_right + TAP_WIDTH + 0.3), snap(cascode.top + 0.75))
 
     # cascode bias up from the pin on met3, across the follow bus
-    vcascode_x = 12.0
-    via1(drawing, vcascode_x, cascode.gate_y)
-    via2(drawing, vcascode_x, cascode.gate_y)
-    drawing.box(MET3, vcascode_x - 0.15, 0.3, vcascode_x + 0.15, cascode.gate_y)
-    via2(drawing, vcascode_x, 0.3)
-    drawing.pin(MET2, "vcascode", vcascode_x - 0.25, 0.0, vcascode_x + 0.25, 0.6)
+    gate_down_to_pin(drawing, 12.0, cascode.gate_y, "vcascode")
 
     # drain node from the follower to the cascode sources
     drain_y = 11.0
@@ -954,12 +958,7 @@ def draw_stage2(layout):
     drawing.box(LI, ring_tap_x + 0.12, height - 0.75, ring_tap_x + 0.29, height - 0.5)
 
     # limiter gates down to the vbp1 pin on met3
-    vbp1_x = snap((limiter.gates[0][0] + limiter.gates[-1][1]) / 2)
-    via1(drawing, vbp1_x, limiter.gate_y)
-    via2(drawing, vbp1_x, limiter.gate_y)
-    drawing.box(MET3, vbp1_x - 0.15, 0.3, vbp1_x + 0.15, limiter.gate_y)
-    via2(drawing, vbp1_x, 0.3)
-    drawing.pin(MET2, "vbp1", vbp1_x - 0.25, 0.0, vbp1_x + 0.25, 0.6)
+    gate_down_to_pin(drawing, snap((limiter.gates[0][0] + limiter.gates[-1][1]) / 2), limiter.gate_y, "vbp1")
 
     # limit node from the cascode drains up to the limiter drains
     limit_y = 16.0
