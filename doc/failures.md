@@ -416,7 +416,8 @@ The line is a long pfet diode (W 0.42 L 4) at 1 uA, near its zero-temperature-co
 It rises with the slow pfet that lifts hold2 at ss_cold and sf_cold, while an nfet level, which
 was tried first, falls at sf_cold where hold2 is highest. The level sum from the levels bench
 (`signoff sim signoff/vetsample.toml levels --schematic` at the locked corners and
-`signoff/crossings/all.toml` at the crossings, commit of this note, top of the input range):
+`signoff/crossings/all.toml` at the crossings, on the cells of commit cff5122 with the levels bench of
+commit a0afb5d, top of the input range):
 
 | Corner | Line (V) | Node (V) | Cascode Vgs (V) | hold2 top (V) | SF2 Vds (V) | Feed Vsd (V) |
 |---|---|---|---|---|---|---|
