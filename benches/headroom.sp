@@ -54,7 +54,6 @@ let feed_margin_mv = 1e3 * vecmin(feed + outside)
 let cascode_margin_mv = 1e3 * vecmin(cascode + outside)
 let output_margin_mv = 1e3 * vecmin(output + outside)
 let mirror_margin_mv = 1e3 * vecmin(mirror + outside)
-let follower2_vds_mv = 1e3 * vecmin(v(cascode_source) - v(sink_drain) + outside)
 let sat_margin_mv = min(min(min(stage1_margin_mv, sink_margin_mv), min(output_margin_mv, mirror_margin_mv)), min(feed_margin_mv, cascode_margin_mv))
 
 * held output 40 ns into hold
@@ -68,7 +67,6 @@ echo "feed_margin_mv = $&feed_margin_mv"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "output_margin_mv = $&output_margin_mv"
 echo "mirror_margin_mv = $&mirror_margin_mv"
-echo "follower2_vds_mv = $&follower2_vds_mv"
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
