@@ -44,7 +44,7 @@ xfilter3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 p
 * the line is parked at vdd, close to its level, and released down through the level diode, because
 * its capacitor would take 6 us to charge from vss on the 1 uA feed.
 xfeed vcascode pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 1 uA, sets only a level
-xlevel level level vcascode vcascode sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own well, 1.49 V at ss_cold, 1.33 V at fs_hot
+xlevel level level vcascode vcascode sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ own well, 1.54 V at ss_cold, 1.39 V at fs_hot
 xswitch4 level en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the level branch in power-down
 xpark4 vcascode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the line near its level
 xfilter4 vss vcascode vss vss sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ line capacitor, 4 pF against the cascode's gate kick and the feed's ripple
