@@ -1344,10 +1344,11 @@ def draw_top(layout, blocks):
     # bias lines up from the bias block, each on its own met3 track
     # vbp1 and vbp3 run over a vdd plate, because wiring capacitance from a pfet line to any net
     # but vdd holds the line off the supply ripple
-    line_tracks = {"vbp1": -1.5, "vbp3": -2.2, "vbn2": -3.3}
+    line_tracks = {"vcascode": -0.85, "vbp1": -1.5, "vbp3": -2.2, "vbn2": -3.3}
     track_ends = []
     for name, block, block_x, block_y in (
-            ("vbp1", stage1, stage1_x, 0.0), ("vbn2", stage2, stage2_x, 0.0), ("vbp3", output, output_x, output_y)):
+            ("vbp1", stage1, stage1_x, 0.0), ("vbn2", stage2, stage2_x, 0.0), ("vbp3", output, output_x, output_y),
+            ("vcascode", stage2, stage2_x, 0.0)):
         x1, y1 = port(bias, name, edge, bias_y)
         x2, y2 = port(block, name, block_x, block_y)
         track_y = line_tracks[name]
@@ -1366,17 +1367,6 @@ def draw_top(layout, blocks):
     wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
     via2(drawing, x2, track_y)
     wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
-
-    # cascode line on a track of its own above vbp1
-    x1, y1 = port(bias, "vcascode", edge, bias_y)
-    x2, y2 = port(stage2, "vcascode", stage2_x, 0.0)
-    track_y = -0.85
-    wire(drawing, MET2, x1, y1, x1, track_y, 0.3)
-    via2(drawing, x1, track_y)
-    wire(drawing, MET3, x1, track_y, x2, track_y, 0.3)
-    via2(drawing, x2, track_y)
-    wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
-    drawing.label(MET3, "vcascode", (x1 + x2) / 2, track_y)
 
     # vdd plate under the pfet lines, and up under the vbp3 riser to the raised output follower
     vdd_x = 1.7
