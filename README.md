@@ -31,8 +31,9 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 The extracted and model figures come from the whole CI run of commit 2614033 (`bash .ci/run` in a
 fresh clone with an empty HOME, 988 s on 8 cores), which ran `signoff run` on every configuration
-in signoff/. The drawn-core and crossing configurations ended SIGNOFF PASS. signoff/vetsample.toml
-ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
+in signoff/. A second whole CI run, of commit 5fa9f6b (1135 s), whose later changes draw the same
+GDS, gave every figure the same. The drawn-core and crossing configurations ended SIGNOFF PASS.
+signoff/vetsample.toml ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
 signoff/pending with its best figure. The stretch row sfdr is unmet at ss_hot and ff_hot and is
 listed there too. Every binding row of the specification is met. Every bench that instantiates
 vetsample simulated the flat extraction of the drawn top cell, and the noise bench and the model

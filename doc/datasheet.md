@@ -120,7 +120,8 @@ through its level diode.
 ## Electrical characteristics
 
 Every figure comes from the whole CI run of commit 2614033 (`bash .ci/run` in a fresh clone with
-an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat
+an empty HOME), which ran `signoff run` on every configuration. The whole CI run of commit
+5fa9f6b, whose later changes draw the same GDS, gave every figure the same. "Extraction" means the flat
 extraction (capacitance only) of the drawn top cell in every bench that instantiates vetsample,
 and the extractions of the blocks alone in the noise bench and in the model bench's block
 simulations. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot
