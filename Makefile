@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 PYTHON := python3
 PIP_FLAGS := --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
-.PHONY: all deps gds picture figures typical test unit signoff crossings releases offset-split clean
+.PHONY: all deps gds lef picture figures typical test unit signoff crossings releases offset-split clean
 
 all: typical
 
@@ -18,6 +18,12 @@ deps:
 gds:
 	@mkdir -p build/gds
 	$(PYTHON) layout/core.py build/gds
+
+# abstract of the top cell for a chip-level place and route, from the GDS
+lef: gds
+	CELL=vetsample magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+		> build/lef.log 2>&1 || { cat build/lef.log; exit 1; }
+	@test -s build/lef/vetsample.lef || { echo "error: no build/lef/vetsample.lef" >&2; exit 1; }
 
 # the picture of the top cell in the documentation
 picture: gds
@@ -34,10 +40,10 @@ typical: deps gds
 		--out build/typical/{} > build/typical/{}.log 2>&1; status=$$?; grep -v "^Not a sign-off" build/typical/{}.log; \
 		exit $$status'
 
-unit: deps
+unit: deps lef
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps gds
+signoff: deps lef
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \

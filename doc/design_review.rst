@@ -224,8 +224,10 @@ spare current, and added the last seven rows.
        wiring cross hold1 and hold2.
      - serious
      - Pins only for the ports, obstruction on metal 1 to metal 5 over the whole outline, and a
-       test of the project's own that reads the abstract.
-     - the lef check and that test, when the integration views are built
+       test of the project's own that reads the abstract. A metal-5 plane on vss over both hold
+       arrays is drawn in the top cell and is in its extraction.
+     - the lef check of the top cell in signoff/vetsample_core.toml; tests/test_abstract.py,
+       which runs tools/abstract.py on the built abstract
    * - Some planned pseudo-differential limits could not fail or could not pass: pd_linearity at
        3 mV passes a dead channel, pd_supply at zero input reads exactly zero, antiphase steps
        cancel the line kick, and doubled switch loads push the phase skew past 0.1 ns.
@@ -261,7 +263,9 @@ spare current, and added the last seven rows.
      - Each port pin on the outline's edge on its own layer, obstruction on li1 and metal 1 to
        metal 5 over the rest, and a test of the project's own that checks that each pin
        touches the edge with no obstruction on its layer between them.
-     - the lef check and that test, when the integration views are built
+     - the lef check of the top cell in signoff/vetsample_core.toml; tests/test_abstract.py,
+       which fails on an extra pin, a walled-in pin, a pin under obstruction of its own layer
+       and a missing metal-5 obstruction
    * - The new line has no release budget. Parked at vss, it must climb about 1.5 V on its feed
        once vbp1 has settled, which takes 0.42 us at 1 uA for a cascode gate alone.
      - serious

@@ -22,6 +22,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
@@ -123,6 +125,12 @@ def via3(drawing, x, y):
     drawing.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     drawing.box(MET3, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
     drawing.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via4(drawing, x, y):
+    drawing.box(VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    drawing.box(MET4, x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+    drawing.box(MET5, x - 0.71, y - 0.71, x + 0.71, y + 0.71)
 
 
 def poly_contact(drawing, x1, x2, y):
@@ -810,6 +818,8 @@ def draw_stage1(layout):
     drawing.box(MET2, riser_x - 0.15, hold_y, riser_x + 0.15, spine_y)
     stack_to_met4(drawing, riser_x, spine_y)
     drawing.box(MET4, riser_x - 0.3, hold.spine[1], hold.sheet[0], hold.spine[3])
+    drawing.hold = hold
+    drawing.hold_area = (riser_x - 0.3, hold.sheet[1], hold.sheet[2], hold.sheet[3])
     return drawing
 
 
@@ -1015,6 +1025,8 @@ def draw_stage2(layout):
         drawing.box(MET2, sheet_x2 - 0.9, y1, width, y2)
         sheet_tie(drawing, sheet_x2 - 0.7, y1, y2, MET2)
 
+    drawing.hold = hold
+    drawing.hold_area = (hold_x - 0.6, hold.sheet[1], exit_x + 0.6, hold.sheet[3])
     return drawing
 
 
@@ -1341,6 +1353,17 @@ def draw_top(layout, blocks):
         drawing.box(MET2, output_x - gap, y1, output_x, y2)
     drawing.label(MET2, "hold2", output_x - gap / 2, hold2_y)
 
+    # met5 plane on vss over both hold arrays, tied down through the corner dummies' top plates,
+    # so that no chip-level wire passes over hold1 or hold2
+    for block, block_x in ((stage1, stage1_x), (stage2, stage2_x)):
+        x1, y1, x2, y2 = block.hold_area
+        drawing.box(MET5, block_x + x1 - 0.5, y1 - 0.5, block_x + x2 + 0.5, y2 + 0.5)
+        columns = sorted({x for x, _ in block.hold.dummies})
+        rows = sorted({y for _, y in block.hold.dummies})
+        for x in (columns[0], columns[-1]):
+            for y in (rows[0], rows[-1]):
+                via4(drawing, block_x + x + MIM_UNIT / 2, y + MIM_UNIT / 2)
+
     # bias lines up from the bias block, each on its own met3 track
     # vbp1 and vbp3 run over a vdd plate, because wiring capacitance from a pfet line to any net
     # but vdd holds the line off the supply ripple
@@ -1379,7 +1402,7 @@ def draw_top(layout, blocks):
     # clock channel above the signal row, over a vss shield
     shield_y = 25.45
     shield_end = snap(port(stage2, "phi2_b", stage2_x, 0.0)[0] + 1.2)
-    wire(drawing, MET3, 0.65, shield_y, shield_end, shield_y, 0.3)
+    wire(drawing, MET3, 0.35, shield_y, shield_end, shield_y, 0.3)
     for index, (name, block, block_x) in enumerate((
             ("phi1", stage1, stage1_x), ("phi2", stage2, stage2_x),
             ("phi1_b", stage1, stage1_x), ("phi2_b", stage2, stage2_x))):
@@ -1395,8 +1418,8 @@ def draw_top(layout, blocks):
         wire(drawing, MET2, x2, track_y, x2, y2, 0.3)
         drawing.label(MET3, name, (turn_x + x2) / 2, track_y)
 
-    # vss up the left side on met1, tied to every block and to the shield
-    vss_x = 0.65
+    # vss up the left edge on met1, tied to every block and to the shield
+    vss_x = 0.35
     bottom = bias_y
     top = clocks_y + clocks.ports["vss"][4]
     wire(drawing, MET1, vss_x, bottom, vss_x, top, 0.7)
@@ -1405,7 +1428,7 @@ def draw_top(layout, blocks):
         drawing.box(MET1, vss_x, block_y + y1, edge, block_y + y2)
     via1(drawing, vss_x, shield_y)
     via2(drawing, vss_x, shield_y)
-    drawing.pin(MET1, "vss", 0.3, 1.0, 1.0, 2.0)
+    drawing.pin(MET1, "vss", 0.0, 1.0, 0.7, 3.0)
 
     # vdd up the left side on met4
     _, _, y1, _, y2 = bias.ports["vdd"]
@@ -1417,7 +1440,7 @@ def draw_top(layout, blocks):
         _, _, y1, _, y2 = block.ports["vdd"]
         stack_to_met4(drawing, vdd_x, block_y + (y1 + y2) / 2)
         drawing.box(MET1, vdd_x - 0.3, block_y + y1, edge, block_y + y2)
-    drawing.pin(MET4, "vdd", vdd_x - 0.4, 10.0, vdd_x + 0.4, 11.0)
+    drawing.pin(MET4, "vdd", 0.0, 10.0, vdd_x + 0.4, 11.0)
 
     # en to the bias block and the clock generator, up the left side on met4
     en_x = 2.6
@@ -1427,18 +1450,22 @@ def draw_top(layout, blocks):
     for y in (en_low, en_high):
         stack_to_met4(drawing, en_x, y)
         wire(drawing, MET2, en_x, y, edge, y, 0.3)
-    wire(drawing, MET2, 0.0, en_high, en_x, en_high, 0.3)
+    drawing.box(MET2, 0.0, en_high - 0.15, en_x + 0.15, en_high + 0.15)
     drawing.pin(MET2, "en", 0.0, en_high - 0.15, 0.6, en_high + 0.15)
 
     # signal ports on the left and right edges
     for name, block, block_x, block_y in (("clk", clocks, edge, clocks_y), ("iref", bias, edge, bias_y),
                                           ("vin", stage1, stage1_x, 0.0)):
         x, y = port(block, name, block_x, block_y)
-        wire(drawing, MET2, 0.0, y, x, y, 0.3)
+        drawing.box(MET2, 0.0, y - 0.15, x + 0.15, y + 0.15)
         drawing.pin(MET2, name, 0.0, y - 0.15, 0.6, y + 0.15)
     x, y = port(output, "vout", output_x, output_y)
-    wire(drawing, MET2, x, y, right, y, 0.3)
+    drawing.box(MET2, x - 0.15, y - 0.15, right, y + 0.15)
     drawing.pin(MET2, "vout", right - 0.6, y - 0.15, right, y + 0.15)
+
+    # outline from 0,0, the frame that a chip-level floorplan places
+    left, bottom, _, _ = drawing.bbox()
+    drawing.cell.transform(kdb.Trans(-nm(left), -nm(bottom)))
     return drawing
 
 

@@ -84,8 +84,8 @@ bench holds each level for six samples, so every reference read is undisturbed. 
 is 20 mV peak of ripple at 1.09 MHz on vdd over the tone of the held output referred to the
 input, with the input at 0.4 V and en and clk from clean drivers. line_excursion bounds the kick
 of a full-scale step on the bias lines, read at the settle bench's reads. The clock rows judge
-the clock generator into its switch loads. The whole circuit is 169.0 by 62.6 um (10575 um2,
-bounding box of the top cell).
+the clock generator into its switch loads. The whole circuit is 168.7 by 62.6 um (10556 um2,
+outline of the top cell).
 
 supply_rejection is missed by 0.1 to 1.6 dB on the extraction, while the schematic reads 33.25 to
 33.59 dB. Three attempts are recorded in doc/failures.md: SF2 on a drain node of its own (from
@@ -195,12 +195,19 @@ doc/layout.png from it.
 | vetsample_output | 25.1 x 25.0 | SF3 in its own n-well on vout, three source units in one row with end dummies |
 | vetsample_bias | 134.3 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices, the pfet line capacitors at the two ends of the cell, the cascode line's level diode in its own well and its 4 pF capacitor at the right end |
 | vetsample_clocks | 60.8 x 8.7 | true and complement paths drawn as matched twins |
-| vetsample | 169.0 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks, vcascode on a track of its own above them |
+| vetsample | 168.7 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks, vcascode on a track of its own above them, a metal-5 plane on vss over both hold arrays, the outline from 0,0 and every port on its edge |
 
 Every dummy finger of a follower has its gate on the follower's own source net. The hold
 capacitors are cap_mim_m3_1 units whose bottom plates form one vss sheet. Their dummies have
 both plates on vss, so LVS drops them as shorted devices. The top cell labels its ports and the
 nets that the benches probe (hold1, hold2, the four phases and the four bias lines).
+
+`make lef` writes the abstract build/lef/vetsample.lef from the GDS with Magic (layout/lef.tcl).
+It has a pin for each of the seven ports and obstruction on li1 and metal 1 to metal 5 over the
+rest of the outline. The drawn-core configuration checks it against the layout, and
+tools/abstract.py, run by the unit tests, checks that every pin can be reached from the
+outline's edge and that nothing else is left open. The datasheet's Integration section has the
+pin table.
 
 ## Building and checking
 
@@ -216,6 +223,7 @@ that everything that fails is listed in signoff/pending with its reason.
 | `make test` | what CI runs: the tests, then `signoff run` on each configuration in signoff/, then signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make test` |
 | `make gds` | draws the blocks and the top cell into build/gds |
+| `make lef` | writes the abstract of the top cell into build/lef from its GDS |
 | `make picture` | writes doc/layout.png from the drawn top cell |
 | `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml, and prints the bow of each stage from the model's fits |
 | `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
@@ -225,7 +233,7 @@ that everything that fails is listed in signoff/pending with its reason.
 | Configuration | Kind | Judges |
 |---|---|---|
 | signoff/vetsample.toml | models | every row of the specification on the extraction and the model at the four locked corners, the project's settling margin, supply rejection, clock and bias line rows, and the three circuit faults |
-| signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, settling on the top cell's extraction, and the layout fault |
+| signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, the top cell's abstract, settling on the top cell's extraction, and the layout fault |
 | signoff/vetsample_crossings.toml | models | the rows that missed at sf_cold and fs_hot before they were mended |
 
 While designing, one bench is run at one corner with

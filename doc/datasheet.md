@@ -294,8 +294,8 @@ the run named above.
 
 ## Layout
 
-layout/core.py draws the whole core from the PDK's rules. The top cell is 169.0 by 62.6 um
-(10575 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
+layout/core.py draws the whole core from the PDK's rules. The top cell is 168.7 by 62.6 um
+(10556 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
 the output follower to vout. The bias block lies below the signal path and the clock generator
 above stage 1, with its four phases in a channel behind a vss shield.
 
@@ -308,15 +308,53 @@ above stage 1, with its four phases in a channel behind a vss shield.
 | vetsample_output | 25.1 x 25.0 | 626 |
 | vetsample_bias | 134.3 x 20.6 | 2760 |
 | vetsample_clocks | 60.8 x 8.7 | 526 |
-| vetsample | 169.0 x 62.6 | 10575 |
+| vetsample | 168.7 x 62.6 | 10556 |
 
 Each hold capacitor is an array of cap_mim_m3_1 units inside a ring of dummy units with both
 plates on vss. The followers and the current sources have dummy fingers at both ends and one
 gate orientation, and every dummy of a follower has its gate on the follower's own source net.
 The stage-2 cascode sits beside SF2 in the same orientation, in a deep n-well pocket whose n-well
 ring is tied to vdd and whose p-well is tapped to the cascode's source. The 4 pF line capacitor of
-vcascode takes the right end of the bias block.
+vcascode takes the right end of the bias block. A metal-5 plane on vss covers both hold arrays
+and is tied down through the top plates of each array's four corner dummies. `signoff extract` of the top cell
+with and without it gives 6.4 fF more from hold1 and 17.6 fF more from hold2 to vss, and every
+figure above is judged with it.
 DRC and LVS pass on every block and on the top cell (signoff/vetsample_core.toml).
+
+## Integration
+
+A chip-level place and route takes vetsample as a block macro. Its outline is 168.7 by 62.575 um
+with the origin at the lower-left corner. Every port is a pin on the outline's edge, on the
+layer of its wire, so a router reaches it from outside the macro. Positions are in um from the
+origin.
+
+| Pin | Direction | Use | Layer | Edge | x | y |
+|---|---|---|---|---|---|---|
+| vdd | inout | power | met4 | left | 0 to 2.1 | 34.9 to 35.9 |
+| vss | inout | ground | met1 | left | 0 to 0.7 | 25.9 to 27.9 |
+| vin | input | analog | met2 | left | 0 to 0.6 | 28.385 to 28.685 |
+| clk | input | clock | met2 | left | 0 to 0.6 | 57.35 to 57.65 |
+| en | input | signal | met2 | left | 0 to 0.6 | 56.85 to 57.15 |
+| iref | input | analog | met2 | left | 0 to 0.6 | 6.265 to 6.565 |
+| vout | output | analog | met2 | right | 168.1 to 168.7 | 47.215 to 47.515 |
+
+The abstract obstructs li1 and metal 1 to metal 5 over the whole outline except each pin and its
+spacing, so no chip wire runs over the macro. A wire over a hold array would couple into a
+floating node: 0.7 fF from a metal-5 wire over one top plate moves hold2 by about 3.4 mV and
+hold1 by about 13 mV on a 1.8 V edge. The metal-5 plane over both arrays keeps such a wire
+off them in the layout itself.
+
+The 0.5 pF load of the specification includes the route from vout to the comparator array. The
+route's capacitance must therefore be counted in that budget. The route should not run beside a
+clock or another fast net, because a kick on vout near the read instant reaches the comparators.
+
+`make gds` draws the GDS into build/gds, and `make lef` writes the abstract build/lef/vetsample.lef
+from that GDS with Magic. Neither file is committed. The drawn-core configuration names the
+abstract, so that `signoff run signoff/vetsample_core.toml` checks its size, its pins and that it
+covers every piece of metal. tools/abstract.py checks what that check does not: the seven pins
+with their direction and use, the origin, each pin on the outline's edge with no obstruction of
+its layer over it, and obstruction on li1 and metal 1 to metal 5 everywhere else. The unit tests
+run it on the built abstract.
 
 ## Known limits
 

@@ -481,3 +481,20 @@ row. The stage-2 sink's margin at fs_hot rose from 52.1 to 52.9 mV, and the line
 fell from 7.53 to 7.48 mV (`make crossings`, doc/crossings.md). The SFDR on the model fell at
 ss_hot (48.09 to 47.14 dB) and ff_hot (45.96 to 45.42 dB), because SF2's lower drain bows its
 transfer more when it is hot.
+
+## Abstract: obstruction that stopped short of the outline, then covered the pins
+
+Magic's `lef write -hide` obstructs each layer only over the extent of that layer's own shapes.
+The first abstract left metal 3 open below the bias block, metal 4 right of the hold arrays,
+li1 along every edge and metal 5 everywhere but the new plane, and its pins sat 0.15 um inside
+the edge, because every port wire ran half its width past the pin box. The ports now start at
+the edge and the outline starts at 0,0.
+
+Metal fill-block (waffle drop) shapes over the whole outline made Magic obstruct every metal
+layer, but Magic's DRC then read 1712 via enclosure errors on the top cell, because it turns those
+layers into obstruction types that abut the drawn metal. They were taken out again. Obstruction
+painted over the outline in the abstract's own Magic session replaces the top cell's metal on
+metal 1 to metal 3, so the pins lost their metal and the obstruction covered them (clk lay under met2
+obstruction). The script now paints each pin's metal back under its
+label before writing, and Magic cuts the pins out with their spacing. The GDS is unchanged by
+the abstract.
