@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints CLOCK_TRACKS for layout/core.py: the channel track of each net of the clock generator.
+"""Prints CLOCK_TRACKS for layout/clocks.py: the channel track of each net of the clock generator.
 
 Nets are packed onto tracks from the left, one net after another on a track where their
 spans leave 0.6 um between them. Where an nfet riser of one net passes within 0.45 um of a
@@ -12,7 +12,8 @@ import sys
 import klayout.db as kdb
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import core  # noqa: E402
+import clocks  # noqa: E402
+import devices  # noqa: E402
 
 GAP = 0.6
 RISER_CLEARANCE = 0.45
@@ -22,8 +23,8 @@ MOST_TRACKS = 60
 def tracks():
     layout = kdb.Layout()
     layout.dbu = 0.001
-    drawing = core.Drawing(layout, "clock_tracks")
-    pins, width, _ = core.clock_devices(drawing)
+    drawing = devices.Drawing(layout, "clock_tracks")
+    pins, width, _ = clocks.clock_devices(drawing)
     for net in ("vdd", "vss"):
         pins.pop(net, None)
 

@@ -4,8 +4,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import clock_tracks  # noqa: E402
-import core  # noqa: E402
+import clocks  # noqa: E402
 
 
 def test_clock_track_table_is_what_its_generator_prints():
-    assert clock_tracks.tracks() == core.CLOCK_TRACKS
+    assert clock_tracks.tracks() == clocks.CLOCK_TRACKS
