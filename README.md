@@ -29,17 +29,17 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit 2614033 (`bash .ci/run` in a
-fresh clone with an empty HOME, 988 s on 8 cores), which ran `signoff run` on every configuration
-in signoff/. A second whole CI run, of commit 5fa9f6b (1135 s), whose later changes draw the same
-GDS, gave every figure the same. The drawn-core and crossing configurations ended SIGNOFF PASS.
+The extracted and model figures come from the whole CI run of commit 3ff18dd (`bash .ci/run` in a
+fresh clone with an empty HOME, 954 s on 8 cores), which ran `signoff run` on every configuration
+in signoff/. The drawn-core and crossing configurations ended SIGNOFF PASS.
 signoff/vetsample.toml ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
 signoff/pending with its best figure. The stretch row sfdr is unmet at ss_hot and ff_hot and is
 listed there too. Every binding row of the specification is met. Every bench that instantiates
 vetsample simulated the flat extraction of the drawn top cell, and the noise bench and the model
 bench's block simulations the extractions of the blocks alone. The levels bench, which no row
 uses, was not run in CI. The schematic figures come from `signoff sim --schematic` of each bench
-at each corner on the same commit (the model bench was not run on the schematic). Every block is
+at each corner on commit 2614033, whose cells are those of this release (the model bench was not
+run on the schematic). Every block is
 drawn, so the schematic carries no wire loads or n-well estimates. The noise figure is an
 estimate from .noise plus the kT/C of both hold capacitors. The linearity, sine, supply and model
 figures are referred to the input (divided by the fitted gain when that gain is below one), so
@@ -47,28 +47,28 @@ they read directly against half an LSB of the input window.
 
 | Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| power | at most 150 uW | 122.09 | tt | | 117.29 | met on the extraction |
-| linearity | at most 3 mV | 1.905 | ff_hot | 0.498 to 1.905 | 2.192 (ff_hot) | met on the extraction |
-| settling | at most 3 mV | 0.624 | ff_hot | 0.484 to 0.624 | 0.896 (ff_hot) | met on the extraction |
+| power | at most 150 uW | 122.10 | tt | | 117.29 | met on the extraction |
+| linearity | at most 3 mV | 1.873 | ff_hot | 0.510 to 1.873 | 2.192 (ff_hot) | met on the extraction |
+| settling | at most 3 mV | 0.867 | ss_cold | 0.473 to 0.867 | 0.896 (ff_hot) | met on the extraction |
 | noise | at most 600 uV | 427.3 | tt, 105 C | 381.0 to 427.3 | 458.0 (105 C) | met on the extraction (estimate) |
-| offset_sigma | at most 4 mV | 2.917 | tt, sigma of 30 samples | | 3.17 | met on the extraction |
-| powerup | at most 3 mV | 0.365 | ff_hot | 0.030 to 0.365 | 0.345 (ff_hot) | met on the extraction |
+| offset_sigma | at most 4 mV | 3.011 | tt, sigma of 30 samples | | 3.17 | met on the extraction |
+| powerup | at most 3 mV | 0.381 | ff_hot | 0.029 to 0.381 | 0.345 (ff_hot) | met on the extraction |
 | saturation_margin | at least 50 mV | 76.6 | ss_cold | 76.6 to 208.7 | 77.4 (ss_cold) | met on the extraction |
-| output_low | at least 0.3 V | 0.432 | ff_hot | 0.432 to 1.176 | 0.431 | met on the extraction |
-| output_high | at most 1.55 V | 1.484 | ss_cold | 0.701 to 1.484 | 1.485 | met on the extraction |
-| function_typical | at most 3.125 mV | 1.050 | tt | | 1.297 | met on the extraction |
-| function | at most 3.125 mV | 1.779 | ff_hot | 0.607 to 1.779 | 1.730 (ss_hot) | met on the extraction |
-| model_agreement | at most 0.5 mV | 0.285 | ss_cold | 0.030 to 0.285 | | met, model against the extraction |
+| output_low | at least 0.3 V | 0.432 | ff_hot | 0.432 to 1.175 | 0.431 | met on the extraction |
+| output_high | at most 1.55 V | 1.483 | ss_cold | 0.700 to 1.483 | 1.485 | met on the extraction |
+| function_typical | at most 3.125 mV | 0.940 | tt | | 1.297 | met on the extraction |
+| function | at most 3.125 mV | 1.637 | ff_hot | 0.535 to 1.637 | 1.730 (ss_hot) | met on the extraction |
+| model_agreement | at most 0.5 mV | 0.277 | ff_hot | 0.034 to 0.277 | | met, model against the extraction |
 | linearity_model | at most 3 mV | 2.148 | ff_hot | 0.468 to 2.148 | | met on the model |
 | sfdr | at least 48 dB | 45.42 | ff_hot | 45.42 to 56.37 | | missed on the model at ss_hot and ff_hot (stretch) |
 | powerdown_current | at most 100 nA | 1.203 | ff_hot | | | met on the extraction (stretch) |
-| offset | no limit | 577.1 mV | tt | 166.4 to 929.7 | | measured on the extraction (stretch) |
-| gain | no limit | 0.734 V/V | tt | 0.673 to 0.771 | | measured on the extraction (stretch) |
+| offset | no limit | 576.8 mV | tt | 166.2 to 929.4 | | measured on the extraction (stretch) |
+| gain | no limit | 0.732 V/V | tt | 0.671 to 0.770 | | measured on the extraction (stretch) |
 | area_bias, area_stage1, area_stage2, area_output, area_clocks | no limit | 2760, 1741, 1650, 626, 526 um2 | bounding boxes | | | measured on the layout (stretch) |
-| power_budget | at most 125 uW | 122.09 | tt | | 117.29 | met on the extraction |
-| settling_margin | at most 2 mV | 0.624 | ff_hot | 0.484 to 0.624 | 0.896 (ff_hot) | met on the extraction |
-| supply_rejection | at least 30 dB | 28.44 | ss_hot | 28.44 to 29.86 | 33.25 (ss_hot) | missed on the extraction, pending |
-| line_excursion | at most 8 mV | 5.544 | ff_hot | 3.442 to 5.544 | 4.329 (ff_hot) | met on the extraction |
+| power_budget | at most 125 uW | 122.10 | tt | | 117.29 | met on the extraction |
+| settling_margin | at most 2 mV | 0.867 | ss_cold | 0.473 to 0.867 | 0.896 (ff_hot) | met on the extraction |
+| supply_rejection | at least 30 dB | 28.46 | ss_hot | 28.46 to 29.91 | 33.25 (ss_hot) | missed on the extraction, pending |
+| line_excursion | at most 8 mV | 5.547 | ff_hot | 3.446 to 5.547 | 4.329 (ff_hot) | met on the extraction |
 | phase_gap | at least 0.5 ns | 2.837 | ff_hot | 2.837 to 4.493 | 1.796 (tt) | met on the extraction |
 | phase_gap_release | at least 0.5 ns | 2.687 | ff_hot | 2.687 to 4.097 | 1.695 (tt) | met on the extraction |
 | phase_skew | at most 0.1 ns | 0.072 | ss_cold | 0.031 to 0.072 | 0.026 (ss_hot) | met on the extraction |
@@ -87,7 +87,7 @@ of a full-scale step on the bias lines, read at the settle bench's reads. The cl
 the clock generator into its switch loads. The whole circuit is 168.7 by 62.6 um (10556 um2,
 outline of the top cell).
 
-supply_rejection is missed by 0.1 to 1.6 dB on the extraction, while the schematic reads 33.25 to
+supply_rejection is missed by 0.1 to 1.5 dB on the extraction, while the schematic reads 33.25 to
 33.59 dB. Three attempts are recorded in doc/failures.md: SF2 on a drain node of its own (from
 21.4 to 24.9 dB at ff_hot), bias lines that follow the supply (short line switches, larger pfet
 line capacitors, a vdd plate under the line tracks), and a two-finger TG1 whose hold1 junction in
@@ -114,10 +114,10 @@ extraction, and runs the model's own ramps and sine. In the same run it gave:
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR (dB) |
 |---|---|---|---|---|---|
-| tt | 0.030 | 1.180 | 1.181 | 49.17 | 49.57 |
-| ss_cold | 0.285 | 0.468 | 0.498 | 56.37 | 55.41 |
-| ss_hot | 0.051 | 1.541 | 1.556 | 47.14 | 47.32 |
-| ff_hot | 0.247 | 2.148 | 1.905 | 45.42 | 46.47 |
+| tt | 0.034 | 1.180 | 1.189 | 49.17 | 49.46 |
+| ss_cold | 0.257 | 0.468 | 0.510 | 56.37 | 55.24 |
+| ss_hot | 0.049 | 1.541 | 1.554 | 47.14 | 47.23 |
+| ff_hot | 0.277 | 2.148 | 1.873 | 45.42 | 46.61 |
 
 The second harmonic is the largest spur of both at every corner. The sfdr row is a stretch row
 and gates nothing, and is missed at ss_hot and ff_hot. With the cascode, SF2's drain sits lower,
@@ -182,9 +182,11 @@ lines are parked at their rails and the circuit draws leakage only.
 
 ## Layout
 
-layout/core.py draws every block as a cell of its own and the top cell vetsample from the PDK's
-rules with klayout.db shapes. `make gds` writes the GDS into build/gds, and `make picture` writes
-doc/layout.png from it.
+The layout is drawn from the PDK's rules with klayout.db shapes, one file a cell:
+layout/devices.py holds the device primitives and the helpers that the cells share, layout/bias.py,
+stage1.py, stage2.py, output.py and clocks.py draw the blocks, and layout/top.py the top cell
+vetsample. `make gds` runs layout/core.py, which writes every cell into build/gds, and `make
+picture` writes doc/layout.png from it.
 
 ![Top cell](doc/layout.png)
 

@@ -3,7 +3,10 @@
 The locked corners (tt, ss_cold, ss_hot, ff_hot) do not cover every combination that the
 specification's ranges allow. The crossings below were each run once by `make crossings` on commit d80f701, with stage 2's
 drain node held by the cascode and its current limit, and the cascode line in the bias block.
-That commit's cells and layout are those of the release named in the README. Every figure comes
+That commit's cells are those of the release named in the README. Its layout lacks the metal-5
+plane over the hold arrays, which came later and adds 6.4 fF to hold1 and 17.6 fF to hold2. The
+crossings and releases were not run again with the plane, except sf_cold and fs_hot, which CI
+runs. Every figure comes
 from the extraction of the drawn top cell (the clock generator and the signal blocks alone from
 their own extractions).
 

@@ -110,7 +110,7 @@ With en low, both phases are held low, so both switches are open, the bias lines
 their rails and the circuit draws leakage only. The controller switches the reference off
 upstream of iref with the same en. The clock may keep running. en may rise at any phase of clk:
 the clock generator bench releases it at eight phases and the least non-overlap gap after a
-release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 0.37 mV of the same
+release is 2.69 ns (ff_hot). The first sample taken 1 us after en rises is within 0.39 mV of the same
 sample of a run that never entered power-down at every corner, and within 0.28 mV (tt) and
 0.045 mV (sf_cold) when en is released at any of eight phases of clk at tt, ss_cold and sf_cold
 (doc/crossings.md). The parked pfet lines slew back on the 8 uA of the diode branch, so their
@@ -119,9 +119,8 @@ through its level diode.
 
 ## Electrical characteristics
 
-Every figure comes from the whole CI run of commit 2614033 (`bash .ci/run` in a fresh clone with
-an empty HOME), which ran `signoff run` on every configuration. The whole CI run of commit
-5fa9f6b, whose later changes draw the same GDS, gave every figure the same. "Extraction" means the flat
+Every figure comes from the whole CI run of commit 3ff18dd (`bash .ci/run` in a fresh clone with
+an empty HOME), which ran `signoff run` on every configuration. "Extraction" means the flat
 extraction (capacitance only) of the drawn top cell in every bench that instantiates vetsample,
 and the extractions of the blocks alone in the noise bench and in the model bench's block
 simulations. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high), ss_hot
@@ -131,35 +130,37 @@ which is below one.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| power (uW) | at most 150 | 122.09 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
-| linearity (mV) | at most 3 | 1.181 | 0.498 | 1.556 | 1.905 | extraction, 64-sample ramp |
-| settling (mV) | at most 3 | 0.487 | 0.555 | 0.484 | 0.624 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
+| power (uW) | at most 150 | 122.10 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
+| linearity (mV) | at most 3 | 1.189 | 0.510 | 1.554 | 1.873 | extraction, 64-sample ramp |
+| settling (mV) | at most 3 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
 | noise (uV rms) | at most 600 | 381.0 (27 C), 427.3 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
-| offset_sigma (mV) | at most 4 | 2.917 | | | | extraction, 30 fixed-seed mismatch samples |
-| powerup (mV) | at most 3 | 0.256 | 0.030 | 0.222 | 0.365 | extraction, first sample 1 us after en rises |
+| offset_sigma (mV) | at most 4 | 3.011 | | | | extraction, 30 fixed-seed mismatch samples |
+| powerup (mV) | at most 3 | 0.261 | 0.029 | 0.226 | 0.381 | extraction, first sample 1 us after en rises |
 | saturation_margin (mV) | at least 50 | 208.7 | 76.6 | 114.7 | 99.9 | extraction, shadow devices |
-| output_low (V) | at least 0.3 | 0.830 | 1.176 | 0.640 | 0.432 | extraction, 0.2 V in |
-| output_high (V) | at most 1.55 | 1.124 | 1.484 | 0.943 | 0.701 | extraction, 0.6 V in |
-| function_typical (mV) | at most 3.125 | 1.050 | | | | extraction, 64 samples of a 1.1 MHz sine |
-| function (mV) | at most 3.125 | 1.050 | 0.607 | 1.100 | 1.779 | extraction, as function_typical |
-| model_agreement (mV) | at most 0.5 | 0.030 | 0.285 | 0.051 | 0.247 | model against the extraction, 64-sample ramp |
+| output_low (V) | at least 0.3 | 0.830 | 1.175 | 0.640 | 0.432 | extraction, 0.2 V in |
+| output_high (V) | at most 1.55 | 1.123 | 1.483 | 0.943 | 0.700 | extraction, 0.6 V in |
+| function_typical (mV) | at most 3.125 | 0.940 | | | | extraction, 64 samples of a 1.1 MHz sine |
+| function (mV) | at most 3.125 | 0.940 | 0.535 | 1.196 | 1.637 | extraction, as function_typical |
+| model_agreement (mV) | at most 0.5 | 0.034 | 0.257 | 0.049 | 0.277 | model against the extraction, 64-sample ramp |
 | linearity_model (mV) | at most 3 | 1.180 | 0.468 | 1.541 | 2.148 | model, 1024-sample ramp |
 | sfdr (dB), stretch | at least 48 | 49.17 | 56.37 | 47.14 | 45.42 | model, 1024 samples at 2.393 MHz, 400 mVpp |
 | powerdown_current (nA), stretch | at most 100 | | | | 1.203 | extraction, en low, clock running |
-| power_budget (uW), own row | at most 125 | 122.09 | | | | extraction, the power figure |
-| settling_margin (mV), own row | at most 2 | 0.487 | 0.555 | 0.484 | 0.624 | extraction, the settling figure |
-| supply_rejection (dB), own row | at least 30 | 29.58 | 29.86 | 28.44 | 28.88 | extraction, see Supply rejection |
-| line_excursion (mV), own row | at most 8 | 3.901 | 3.442 | 4.698 | 5.544 | extraction, settle bench |
+| power_budget (uW), own row | at most 125 | 122.10 | | | | extraction, the power figure |
+| settling_margin (mV), own row | at most 2 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, the settling figure |
+| supply_rejection (dB), own row | at least 30 | 29.62 | 29.91 | 28.46 | 28.95 | extraction, see Supply rejection |
+| line_excursion (mV), own row | at most 8 | 3.904 | 3.446 | 4.698 | 5.547 | extraction, settle bench |
 | phase_gap (ns), own row | at least 0.5 | 2.962 | 3.424 | 4.493 | 2.837 | extraction of the clock generator |
 | phase_gap_release (ns), own row | at least 0.5 | 2.810 | 3.252 | 4.097 | 2.687 | extraction of the clock generator |
 | phase_skew (ns), own row | at most 0.1 | 0.044 | 0.072 | 0.072 | 0.031 | extraction of the clock generator |
 
 Every binding row is met at every corner. The project's own row supply_rejection is missed at
-every corner, by 0.1 to 1.6 dB, and the stretch row sfdr at ss_hot and ff_hot. Both are listed in
+every corner, by 0.1 to 1.5 dB, and the stretch row sfdr at ss_hot and ff_hot. Both are listed in
 signoff/pending with their best figures, so the configuration signoff/vetsample.toml ended
 SIGNOFF OPEN in that run. The drawn-core and crossing configurations ended SIGNOFF PASS. Power
 was 134.72 uW before stage 2's drain node was held by the cascode (whole CI run of commit
-f3eddda).
+f3eddda). Against the whole CI run of commit 2614033, before the metal-5 plane over the hold
+arrays, the settling figure at ss_cold rose from 0.555 to 0.867 mV and the offset sigma from
+2.917 to 3.011 mV, and the sine residual at tt fell from 1.050 to 0.940 mV.
 
 ![Endpoint error of the 64-sample ramp at each corner, extraction](inl.png)
 
@@ -173,12 +174,12 @@ is 0.6 to 1.2.
 
 | Corner | Offset (mV) | Gain (V/V) |
 |---|---|---|
-| tt | 577.1 | 0.734 |
-| ss_cold | 929.7 | 0.771 |
-| ss_hot | 391.7 | 0.757 |
-| ff_hot | 166.4 | 0.673 |
+| tt | 576.8 | 0.732 |
+| ss_cold | 929.4 | 0.770 |
+| ss_hot | 391.5 | 0.756 |
+| ff_hot | 166.2 | 0.671 |
 
-These come from the ramp bench on the extraction in the whole CI run of commit 2614033.
+These come from the ramp bench on the extraction in the whole CI run of commit 3ff18dd.
 
 ## Noise
 
@@ -186,7 +187,8 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
 noise figure is therefore an estimate: the .noise of the signal blocks held in track at DC from
 vin to vout, integrated and referred to the input, plus the kT/C of C1 and of C2 referred to the
 input. It reads 381.0 uV at tt and 27 C and 427.3 uV at tt and 105 C on the extraction, against the
-limit of 600 uV (whole CI run of commit 2614033).
+limit of 600 uV (whole CI run of commit 3ff18dd). The noise bench uses the blocks' own
+extractions, so the metal-5 plane of the top cell does not enter it.
 
 ## Supply rejection
 
@@ -199,12 +201,13 @@ inputs. A controller whose en and clk carry the same ripple was not simulated.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| rejection on the extraction (dB) | 29.58 | 29.86 | 28.44 | 28.88 |
+| rejection on the extraction (dB) | 29.62 | 29.91 | 28.46 | 28.95 |
 | rejection on the schematic (dB) | 33.28 | 33.26 | 33.25 | 33.59 |
 | extraction with the old drain node (dB) | 29.40 | 29.81 | 28.16 | 28.64 |
 
-The extraction figures come from the whole CI run of commit 2614033, the schematic figures from
-`signoff sim --schematic` of the supply bench on the same commit, and the old drain node's from
+The extraction figures come from the whole CI run of commit 3ff18dd, the schematic figures from
+`signoff sim --schematic` of the supply bench on commit 2614033, whose cells are those of this
+release, and the old drain node's from
 the whole CI run of commit f3eddda. The cascode that now holds stage 2's drain node raised the
 figure at every corner. The project's own limit of
 30 dB is missed on the extraction at every corner. Most of the remaining tone is the output
@@ -233,14 +236,16 @@ sine on the top cell's extraction, and the model's own ramps and sine.
 
 | Corner | Agreement (mV) | Model INL, 1024 samples (mV) | Transistor INL, linearity row (mV) | Model SFDR (dB) | Transistor SFDR, 64 samples (dB) |
 |---|---|---|---|---|---|
-| tt | 0.030 | 1.180 | 1.181 | 49.17 | 49.57 |
-| ss_cold | 0.285 | 0.468 | 0.498 | 56.37 | 55.41 |
-| ss_hot | 0.051 | 1.541 | 1.556 | 47.14 | 47.32 |
-| ff_hot | 0.247 | 2.148 | 1.905 | 45.42 | 46.47 |
+| tt | 0.034 | 1.180 | 1.189 | 49.17 | 49.46 |
+| ss_cold | 0.257 | 0.468 | 0.510 | 56.37 | 55.24 |
+| ss_hot | 0.049 | 1.541 | 1.554 | 47.14 | 47.23 |
+| ff_hot | 0.277 | 2.148 | 1.873 | 45.42 | 46.61 |
 
 The model's sine has 245 cycles in 1024 samples (2.393 MHz) and the transistors' 15 cycles in
 64 samples (2.344 MHz), both 400 mVpp. The second harmonic is the largest spur in both at every
-corner. All figures are from the whole CI run of commit 2614033.
+corner. All figures are from the whole CI run of commit 3ff18dd. The model's own INL and SFDR
+equal those of the run of commit 2614033, because the model is fitted on the blocks'
+extractions, which the metal-5 plane of the top cell does not change.
 
 The quadratic term of each fitted stage, over the span that the stage sees, bows the held output
 from its endpoint line. `make figures` prints this table from the model's fits of the same run
@@ -285,16 +290,17 @@ alone carries it and the model read 1.64 mV.
 The locked corners do not cover every combination of the specification's ranges. `make
 crossings` ran the whole circuit and the blocks at six more corners (sf_cold, fs_hot, ff at 1.71
 V and 105 C, tt at 1.71 V and -40 C, ss_cold with the passives low, ff_hot with the passives
-high) on the extraction of this release's circuit, and every row was met (doc/crossings.md).
+high) on the extraction of this release's circuit before the metal-5 plane over the hold arrays
+was added, and every row was met (doc/crossings.md).
 The least margin is the stage-2 sink's saturation margin at fs_hot, 52.9 mV against 50 mV, where
 the fast pfet followers put hold2 lowest and the slow nfet needs the most Vdsat. The cascode
 line's feed has 60.7 mV at sf_cold. The largest line excursion is 7.48 mV on vbn2 at fs_hot.
 sf_cold and fs_hot stay in CI as the crossing configuration, which met all five of its rows in
-the run named above.
+the run named above, with the plane, and gave the same two margins.
 
 ## Layout
 
-layout/core.py draws the whole core from the PDK's rules. The top cell is 168.7 by 62.6 um
+The layout scripts under layout/ draw the whole core from the PDK's rules, one file a cell. The top cell is 168.7 by 62.6 um
 (10556 um2, bounding box). The signal runs left to right, from vin through stage 1, stage 2 and
 the output follower to vout. The bias block lies below the signal path and the clock generator
 above stage 1, with its four phases in a channel behind a vss shield.
@@ -358,7 +364,7 @@ run it on the built abstract.
 
 ## Known limits
 
-- Supply ripple on vdd reaches the held output 28.4 to 29.9 dB below the input on the extraction,
+- Supply ripple on vdd reaches the held output 28.5 to 29.9 dB below the input on the extraction,
   short of the project's 30 dB. The bench drives en and clk cleanly.
 - The second harmonic limits the SFDR at 2.4 MHz to 45.4 dB at ff_hot and 47.1 dB at ss_hot on
   the model (46.5 and 47.3 dB on the transistors), short of the 48 dB stretch row there; tt and
