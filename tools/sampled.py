@@ -79,7 +79,8 @@ def crossings(time, value, level, direction):
     return time[found] + share * (time[found + 1] - time[found])
 
 
-def held_samples(waves, start, count, read_delay=READ_DELAY_S):
+def held_samples(waves, start, count, read_delay=READ_DELAY_S,
+                 source=COLUMNS["source"], output=COLUMNS["output"]):
     time = waves["time"]
     level = numpy.median(waves[COLUMNS["supply"]]) / 2
     sampling = crossings(time, waves[COLUMNS["sample_phase"]], level, "fall")
@@ -102,8 +103,8 @@ def held_samples(waves, start, count, read_delay=READ_DELAY_S):
     return {
         "sampling": sampling,
         "reads": reads,
-        "source": numpy.interp(sampling, time, waves[COLUMNS["source"]]),
-        "held": numpy.interp(reads, time, waves[COLUMNS["output"]]),
+        "source": numpy.interp(sampling, time, waves[source]),
+        "held": numpy.interp(reads, time, waves[output]),
         "supply": numpy.interp(reads, time, waves[COLUMNS["supply"]]),
         "lines": {name: numpy.interp(reads, time, waves[column])
                   for name, column in LINES.items() if column in waves},
@@ -150,25 +151,28 @@ def trimmed_fit_error(source, held, gain_range=TRIM_GAIN_RANGE):
     return {"fit_error_mv": 1e3 * input_referred(residual, gain), "fit_gain": gain}
 
 
-def settling_error(source, held, settled_cycles=4):
+def settling_error(source, held, settled_cycles=4, threshold=0.05):
     """Worst read error around every input step.
 
     The sample whose hold sees the step is compared with the read before it,
     which has the same input, and the first sample at the new level is
     compared with the read settled_cycles later, which has the same input.
     Both references must be undisturbed: the sample after each of them has
-    the same input, so no step falls inside their stage-2 holds.
+    the same input, so no step falls inside their stage-2 holds.  The source
+    can also hold one column per input, and then a step of any of them counts.
     """
-    steps = numpy.nonzero(numpy.abs(numpy.diff(source)) > 0.05)[0] + 1
+    levels = numpy.asarray(source, dtype=float).reshape(len(source), -1)
+    moves = numpy.max(numpy.abs(numpy.diff(levels, axis=0)), axis=1)
+    steps = numpy.nonzero(moves > threshold)[0] + 1
     if len(steps) == 0:
         raise SampleError("no input step found")
     errors = []
     for first in steps:
         held_through = first - 1
-        if held_through < 1 or abs(source[held_through - 1] - source[held_through]) > 1e-3:
+        if held_through < 1 or moves[held_through - 1] > 1e-3:
             raise SampleError(f"no settled read before the step at sample {first}")
         later = first + settled_cycles
-        if later + 1 >= len(source) or numpy.ptp(source[first:later + 2]) > 1e-3:
+        if later + 1 >= len(levels) or numpy.max(numpy.ptp(levels[first:later + 2], axis=0)) > 1e-3:
             raise SampleError(f"no undisturbed read {settled_cycles} cycles after the step at sample {first}")
         errors.append(abs(held[held_through] - held[held_through - 1]))
         errors.append(abs(held[first] - held[later]))
@@ -214,15 +218,17 @@ def plateau_gain(source, held):
     return gain
 
 
-def supply_rejection(source, held, supply, tone_count, cycles):
+def supply_rejection(source, held, supply, tone_count, cycles, gain=None):
     """Supply ripple over the input-referred tone of the held output at the ripple frequency.
 
     The last tone_count samples hold the input steady under the ripple, and
-    the samples before them step the input between two levels for the gain.
+    the samples before them step the input between two levels for the gain,
+    unless the caller gives the gain.
     """
     if len(source) <= tone_count:
         raise SampleError(f"{len(source)} samples leave no gain record before the {tone_count} tone samples")
-    gain = plateau_gain(source[:-tone_count], held[:-tone_count])
+    if gain is None:
+        gain = plateau_gain(source[:-tone_count], held[:-tone_count])
     if numpy.ptp(source[-tone_count:]) > 1e-3:
         raise SampleError("the input moves during the tone record")
     ripple = tone_amplitude(supply[-tone_count:], cycles)
