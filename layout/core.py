@@ -8,6 +8,7 @@ from output import draw_output
 from stage1 import draw_stage1
 from stage2 import draw_stage2
 from top import draw_top
+from top_pd import draw_top_pd
 
 
 def build(folder, names=None):
@@ -17,8 +18,8 @@ def build(folder, names=None):
     for draw in (draw_bias, draw_stage1, draw_stage2, draw_output, draw_clocks):
         drawing = draw(layout)
         blocks[drawing.cell.name] = drawing
-    top = draw_top(layout, blocks)
-    for drawing in list(blocks.values()) + [top]:
+    tops = [draw_top(layout, blocks), draw_top_pd(layout, blocks)]
+    for drawing in list(blocks.values()) + tops:
         name = drawing.cell.name
         if names and name not in names:
             continue

@@ -15,30 +15,27 @@ def wire(drawing, layer, x1, y1, x2, y2, width):
     drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def draw_top(layout, blocks):
-    drawing = Drawing(layout, "vetsample")
-    bias, stage1, stage2, output, clocks = (blocks[name] for name in (
-        "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks"))
-    gap = 2.0
-    edge = 3.0
+def draw_row(drawing, blocks, x, y, suffix=""):
+    """Stage 1, stage 2 and the output follower placed left to right from (x, y) and joined.
 
-    # signal row left to right, the output raised so that hold2 runs straight across
-    stage1_x = edge
+    Returns the x of each block and the y of the output, which is raised so that hold2 runs
+    straight across.
+    """
+    stage1, stage2, output = (blocks[name] for name in (
+        "vetsample_stage1", "vetsample_stage2", "vetsample_output"))
+    gap = 2.0
+    stage1_x = x
     stage2_x = snap(stage1_x + stage1.bbox()[2] + gap)
     output_x = snap(stage2_x + stage2.bbox()[2] + gap)
-    output_y = snap(port(stage2, "hold2", 0, 0)[1] - port(output, "hold2", 0, 0)[1])
-    bias_y = snap(-bias.bbox()[3] - 4.0)
-    clocks_y = 29.0
-    drawing.place(stage1, stage1_x, 0.0)
-    drawing.place(stage2, stage2_x, 0.0)
+    output_y = snap(y + port(stage2, "hold2", 0, 0)[1] - port(output, "hold2", 0, 0)[1])
+    drawing.place(stage1, stage1_x, y)
+    drawing.place(stage2, stage2_x, y)
     drawing.place(output, output_x, output_y)
-    drawing.place(bias, edge, bias_y)
-    drawing.place(clocks, edge, clocks_y)
-    right = snap(output_x + output.bbox()[2] + 1.0)
 
-    # rails across the gaps of the signal row
+    # rails across the gaps
     for name in ("vss", "vdd"):
         _, _, y1, _, y2 = stage1.ports[name]
+        y1, y2 = y + y1, y + y2
         drawing.box(MET1, stage2_x - gap, y1, stage2_x, y2)
         drawing.box(MET1, output_x - gap, y1, output_x - gap + 1.4, y2)
         _, _, z1, _, z2 = output.ports[name]
@@ -47,25 +44,41 @@ def draw_top(layout, blocks):
         drawing.box(MET1, output_x - gap + 0.6, output_y + z1, output_x, output_y + z2)
 
     # hold1 and hold2 across the gaps, hold2 between the vss guards of its two blocks
-    hold1_y = port(stage1, "hold1", stage1_x, 0)[1]
+    hold1_y = port(stage1, "hold1", stage1_x, y)[1]
     wire(drawing, MET2, stage2_x - gap, hold1_y, stage2_x, hold1_y, 0.3)
-    drawing.label(MET2, "hold1", stage2_x - gap / 2, hold1_y)
-    hold2_y = port(stage2, "hold2", stage2_x, 0)[1]
+    drawing.label(MET2, "hold1" + suffix, stage2_x - gap / 2, hold1_y)
+    hold2_y = port(stage2, "hold2", stage2_x, y)[1]
     wire(drawing, MET2, output_x - gap, hold2_y, output_x, hold2_y, 0.3)
     for y1, y2 in ((hold2_y - 1.1, hold2_y - 0.7), (hold2_y + 0.7, hold2_y + 1.1)):
         drawing.box(MET2, output_x - gap, y1, output_x, y2)
-    drawing.label(MET2, "hold2", output_x - gap / 2, hold2_y)
+    drawing.label(MET2, "hold2" + suffix, output_x - gap / 2, hold2_y)
 
     # met5 plane on vss over both hold arrays, tied down through the corner dummies' top plates,
     # so that no chip-level wire passes over hold1 or hold2
     for block, block_x in ((stage1, stage1_x), (stage2, stage2_x)):
         x1, y1, x2, y2 = block.hold_area
-        drawing.box(MET5, block_x + x1 - 0.5, y1 - 0.5, block_x + x2 + 0.5, y2 + 0.5)
+        drawing.box(MET5, block_x + x1 - 0.5, y + y1 - 0.5, block_x + x2 + 0.5, y + y2 + 0.5)
         columns = sorted({x for x, _ in block.hold.dummies})
         rows = sorted({y for _, y in block.hold.dummies})
-        for x in (columns[0], columns[-1]):
-            for y in (rows[0], rows[-1]):
-                via4(drawing, block_x + x + MIM_UNIT / 2, y + MIM_UNIT / 2)
+        for column in (columns[0], columns[-1]):
+            for row in (rows[0], rows[-1]):
+                via4(drawing, block_x + column + MIM_UNIT / 2, y + row + MIM_UNIT / 2)
+    return stage1_x, stage2_x, output_x, output_y
+
+
+def draw_top(layout, blocks):
+    drawing = Drawing(layout, "vetsample")
+    bias, stage1, stage2, output, clocks = (blocks[name] for name in (
+        "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks"))
+    edge = 3.0
+
+    # signal row, bias block below it and clock generator above
+    stage1_x, stage2_x, output_x, output_y = draw_row(drawing, blocks, edge, 0.0)
+    bias_y = snap(-bias.bbox()[3] - 4.0)
+    clocks_y = 29.0
+    drawing.place(bias, edge, bias_y)
+    drawing.place(clocks, edge, clocks_y)
+    right = snap(output_x + output.bbox()[2] + 1.0)
 
     # bias lines up from the bias block, each on its own met3 track
     # vbp1 and vbp3 run over a vdd plate, because wiring capacitance from a pfet line to any net
