@@ -1,0 +1,16 @@
+vetsample_pd offset bench
+.include cells/vetsample_pd.spice
+.include benches/pd_harness.spice
+
+ven en_drive 0 {vdd}
+vsourcep sourcep 0 0.4
+vsourcen sourcen 0 0.4
+
+.save v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 0.8u
+wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn)
+.endc
+.end
