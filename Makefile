@@ -21,9 +21,12 @@ gds:
 
 # abstract of the top cell for a chip-level place and route, from the GDS
 lef: gds
-	CELL=vetsample magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
-		> build/lef.log 2>&1 || { cat build/lef.log; exit 1; }
-	@test -s build/lef/vetsample.lef || { echo "error: no build/lef/vetsample.lef" >&2; exit 1; }
+	@for cell in vetsample vetsample_pd; do \
+		echo "magic: abstract of $$cell"; \
+		CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+			> build/lef_$$cell.log 2>&1 || { cat build/lef_$$cell.log; exit 1; }; \
+		test -s build/lef/$$cell.lef || { echo "error: no build/lef/$$cell.lef" >&2; exit 1; }; \
+	done
 
 # the picture of the top cell in the documentation
 picture: gds

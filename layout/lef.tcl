@@ -7,8 +7,8 @@ load $cell
 cellname writeable $cell true
 select top cell
 
-# port table
-set ports {
+# port tables
+set tables(vetsample) {
     vdd inout power metal4
     vss inout ground metal1
     vin input analog metal2
@@ -17,6 +17,18 @@ set ports {
     iref input analog metal2
     vout output analog metal2
 }
+set tables(vetsample_pd) {
+    vdd inout power metal4
+    vss inout ground metal1
+    vinp input analog metal2
+    vinn input analog metal2
+    clk input clock metal2
+    en input signal metal2
+    iref input analog metal4
+    voutp output analog metal2
+    voutn output analog metal2
+}
+set ports $tables($cell)
 foreach {name class use layer} $ports {
     port $name class $class
     port $name use $use

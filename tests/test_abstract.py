@@ -24,6 +24,11 @@ def edited(tmp_path, *pairs):
     return abstract.read(path)
 
 
+def renamed(macro):
+    return CASE.read_text().replace("MACRO vetsample\n", f"MACRO {macro}\n", 1).replace(
+        "END vetsample\n", f"END {macro}\n", 1)
+
+
 def problems_of(tmp_path, *pairs):
     return abstract.problems(edited(tmp_path, *pairs), gds_size=CASE_SIZE)
 
@@ -36,6 +41,22 @@ def test_built_abstract_has_the_ports_on_its_edge_and_obstruction_elsewhere():
     built = abstract.read(lef)
     assert built.macro == "vetsample"
     assert abstract.problems(built, gds_size=abstract.gds_outline(gds)) == []
+
+
+def test_built_pd_abstract_has_its_nine_ports_on_its_edge():
+    lef = ROOT / "build" / "lef" / "vetsample_pd.lef"
+    gds = ROOT / "build" / "gds" / "vetsample_pd.gds"
+    built = abstract.read(lef)
+    assert built.macro == "vetsample_pd"
+    assert abstract.problems(built, abstract.PD_PORTS, gds_size=abstract.gds_outline(gds)) == []
+    assert len(built.pins) == 9
+
+
+def test_single_ended_abstract_fails_the_pd_port_table():
+    built = abstract.read(ROOT / "build" / "lef" / "vetsample.lef")
+    found = abstract.problems(built, abstract.PD_PORTS)
+    assert "pin vin is not a port" in found
+    assert "port voutn has no pin" in found
 
 
 # a case with a known answer
@@ -178,3 +199,19 @@ def test_command_missing_file_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "error: cannot read" in result.stdout
+
+
+def test_command_takes_the_port_table_of_the_macro(tmp_path):
+    path = tmp_path / "pd.lef"
+    path.write_text(renamed("vetsample_pd"))
+    bad = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+    assert bad.returncode == 1
+    assert "port vinp has no pin" in bad.stdout
+
+
+def test_command_fails_a_macro_without_a_port_table(tmp_path):
+    path = tmp_path / "other.lef"
+    path.write_text(renamed("nomacro"))
+    bad = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+    assert bad.returncode == 1
+    assert "no port table for macro nomacro" in bad.stdout

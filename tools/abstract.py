@@ -21,6 +21,18 @@ PORTS = {
     "iref": ("INPUT", "ANALOG"),
     "vout": ("OUTPUT", "ANALOG"),
 }
+PD_PORTS = {
+    "vdd": ("INOUT", "POWER"),
+    "vss": ("INOUT", "GROUND"),
+    "vinp": ("INPUT", "ANALOG"),
+    "vinn": ("INPUT", "ANALOG"),
+    "clk": ("INPUT", "CLOCK"),
+    "en": ("INPUT", "SIGNAL"),
+    "iref": ("INPUT", "ANALOG"),
+    "voutp": ("OUTPUT", "ANALOG"),
+    "voutn": ("OUTPUT", "ANALOG"),
+}
+PORT_TABLES = {"vetsample": PORTS, "vetsample_pd": PD_PORTS}
 COVERED_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
 PIN_HALO_UM = 0.5
 GDS_GRID_UM = 0.001
@@ -212,7 +224,10 @@ def main():
     arguments = parser.parse_args()
     try:
         abstract = read(arguments.lef)
-        found = problems(abstract, gds_size=gds_outline(arguments.gds) if arguments.gds else None)
+        if abstract.macro not in PORT_TABLES:
+            raise AbstractError(f"no port table for macro {abstract.macro}")
+        found = problems(abstract, PORT_TABLES[abstract.macro],
+                         gds_size=gds_outline(arguments.gds) if arguments.gds else None)
     except AbstractError as error:
         print(f"abstract: error: {error}")
         return 1
