@@ -2,7 +2,7 @@
 .subckt vetsample_pd vdd vss vinp vinn clk en iref voutp voutn
 
 * one bias block and one clock generator for both channels
-xbias vdd vss iref en vbp1 vbn2 vbp3 vcascode vetsample_bias
+xbias vdd vss iref en vbp1 vbn2 vbp3 vcascode vetsample_bias_pd
 xclocks vdd vss clk en phi1 phi1_b phi2 phi2_b vetsample_clocks
 
 * channel p

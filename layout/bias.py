@@ -21,8 +21,8 @@ def bias_width(size, units=1, dummies=0):
     return snap(SD * (count + 1) + size[1] * count)
 
 
-def draw_bias(layout):
-    drawing = Drawing(layout, "vetsample_bias")
+def draw_bias(layout, name="vetsample_bias", line2_cap=(10, 10, 1), line2_boost=None):
+    drawing = Drawing(layout, name)
 
     # sizes as in the schematic: total width, length, fingers
     unit = (8, 2, 2)
@@ -32,7 +32,7 @@ def draw_bias(layout):
     switch = {1: (0.63, 0.15, 1), 2: (4.2, 1, 1), 3: (0.42, 0.33, 1)}
     park = (0.42, 0.15, 1)
     inverter = (0.42, 0.15, 1)
-    filter_cap = {1: (20, 10, 2), 2: (10, 10, 1), 3: (20, 10, 2)}
+    filter_cap = {1: (20, 10, 2), 2: line2_cap, 3: (20, 10, 2)}
     feed = (4, 1, 1)
     level = (0.42, 4, 1)
     level_switch = (1, 0.15, 1)
@@ -96,10 +96,14 @@ def draw_bias(layout):
     park2 = place(x, upper, "n", park, gate_side="bottom", first="drain")
     x = snap(park2.right + space)
     filter2 = place(x, upper, "n", filter_cap[2])
+    gap_end = filter2.right
+    if line2_boost:
+        boost = place(snap(filter2.right + space), upper, "n", line2_boost, gate_side="bottom")
+        gap_end = boost.right
 
     # upper band, right well: line 3 clear of the mirror row, the diode row, the line 3 capacitor
     line3_span = bias_width(park) + space
-    well_right = max(snap(filter2.right + ndiff_to_well), snap(mirror.right + space - line3_span - well_margin))
+    well_right = max(snap(gap_end + ndiff_to_well), snap(mirror.right + space - line3_span - well_margin))
     x = snap(well_right + well_margin)
     park3 = place(x, upper, "p", park, gate_side="bottom")
     x = snap(park3.right + space)
@@ -242,6 +246,14 @@ def draw_bias(layout):
     bias_horizontal(drawing, MET2, park2_drain, pin_x, filter2.gate_y)
     bias_vertical(drawing, MET2, pin_x, filter2.gate_y, top)
     drawing.pin(MET2, "vbn2", pin_x - 0.2, snap(top - 0.6), pin_x + 0.2, top)
+
+    # line 2 capacitor on en: its diffusion joins the line over the top of the row
+    if line2_boost:
+        for x in boost.columns:
+            via1(drawing, x, middle(boost))
+            bias_vertical(drawing, MET2, x, middle(boost), filter2.gate_y)
+        bias_horizontal(drawing, MET2, pin_x, boost.columns[-1], filter2.gate_y)
+        drop(gate_centre(boost), boost.gate_y, trunk_en)
 
     # reference and mirror row: sources down to vss, reference drain onto its gate
     per_unit = unit[2] // 2

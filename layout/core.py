@@ -3,6 +3,7 @@ import sys
 import klayout.db as kdb
 
 from bias import draw_bias
+from bias_pd import draw_bias_pd
 from clocks import draw_clocks
 from output import draw_output
 from stage1 import draw_stage1
@@ -15,7 +16,7 @@ def build(folder, names=None):
     layout = kdb.Layout()
     layout.dbu = 0.001
     blocks = {}
-    for draw in (draw_bias, draw_stage1, draw_stage2, draw_output, draw_clocks):
+    for draw in (draw_bias, draw_bias_pd, draw_stage1, draw_stage2, draw_output, draw_clocks):
         drawing = draw(layout)
         blocks[drawing.cell.name] = drawing
     tops = [draw_top(layout, blocks), draw_top_pd(layout, blocks)]
