@@ -8,7 +8,7 @@ rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 {release} 0 {release+1n} {vdd} 1280n {vdd} 1281n 0)
 ren en_source en 1k
 
-xdut vdd 0 clk en phi1 phi1_b phi2 phi2_b vetsample_clocks
+xdut vdd 0 clk en phi1 phi1_b phi2 phi2_b vetsample_clocks_pd
 
 * switch loads, stage 1 and stage 2 of each channel
 vtrack1 track1 0 1.0

@@ -3,7 +3,7 @@
 
 * one bias block and one clock generator for both channels
 xbias vdd vss iref en vbp1 vbn2 vbp3 vcascode vetsample_bias
-xclocks vdd vss clk en phi1 phi1_b phi2 phi2_b vetsample_clocks
+xclocks vdd vss clk en phi1 phi1_b phi2 phi2_b vetsample_clocks_pd
 
 * channel p
 xstage1p vdd vss vinp vbp1 phi1 phi1_b hold1p vetsample_stage1

@@ -20,11 +20,11 @@ RISER_CLEARANCE = 0.45
 MOST_TRACKS = 60
 
 
-def tracks():
+def tracks(slots=clocks.CLOCK_SLOTS):
     layout = kdb.Layout()
     layout.dbu = 0.001
     drawing = devices.Drawing(layout, "clock_tracks")
-    pins, width, _ = clocks.clock_devices(drawing)
+    pins, width, _ = clocks.clock_devices(drawing, slots, {})
     for net in ("vdd", "vss"):
         pins.pop(net, None)
 
@@ -70,8 +70,14 @@ def tracks():
 
 
 def main():
-    print("CLOCK_TRACKS = {")
-    for net, track in tracks().items():
+    # the variant for both channels' switches, by its module's name
+    if sys.argv[1:] == ["clocks_pd"]:
+        import clocks_pd
+        name, table = "CLOCK_PD_TRACKS", tracks(clocks_pd.CLOCK_PD_SLOTS)
+    else:
+        name, table = "CLOCK_TRACKS", tracks()
+    print(f"{name} = {{")
+    for net, track in table.items():
         print(f'    "{net}": {track},')
     print("}")
 

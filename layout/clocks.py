@@ -109,17 +109,22 @@ CLOCK_RISER = 0.075
 
 
 def clock_device(drawing, x0, spec, kind, nfet_y, pfet_top, pins):
-    """One single-finger device of a slot, adding the points where its channel nets are picked up."""
-    _, width, length, left, gate, right = spec
+    """One device of a slot, adding the points where its channel nets are picked up.
+
+    A spec may end in a finger count, width being that of one finger. Columns then alternate
+    between the left and the right net, starting with the left one.
+    """
+    _, width, length, left, gate, right = spec[:6]
+    fingers = spec[6] if len(spec) > 6 else 1
     if kind == "n":
-        row = mos_row(drawing, x0, nfet_y, "n", width, length, 1, gate_side="top")
+        row = mos_row(drawing, x0, nfet_y, "n", width, length, fingers, gate_side="top")
         rail, rail_y, edge = "vss", CLOCK_VSS_TOP, row.bottom
         inner_y, outer_y = row.top - 0.16, row.bottom - 0.2
     else:
-        row = mos_row(drawing, x0, snap(pfet_top - width), "p", width, length, 1, gate_side="bottom")
+        row = mos_row(drawing, x0, snap(pfet_top - width), "p", width, length, fingers, gate_side="bottom")
         rail, rail_y, edge = "vdd", pfet_top + 0.6, row.top
         inner_y, outer_y = row.bottom + 0.16, row.top + 0.2
-    left_x, right_x = row.columns
+    left_x = row.columns[0]
 
     # gate pick-up left of the device
     gate_x = snap(left_x - CLOCK_GATE_OFFSET)
@@ -128,25 +133,26 @@ def clock_device(drawing, x0, spec, kind, nfet_y, pfet_top, pins):
     pins.setdefault(gate, []).append((gate_x, row.gate_y, kind))
 
     # the left column is picked up beyond the diffusion, so that its riser clears the via on the right one
-    for net, x, pick_y in ((left, left_x, outer_y), (right, right_x, inner_y)):
+    for index, x in enumerate(row.columns):
+        net, pick_y = (left, outer_y) if index % 2 == 0 else (right, inner_y)
         if net == rail:
             drawing.box(MET1, x - 0.115, rail_y, x + 0.115, edge)
             continue
-        if x == left_x:
+        if index % 2 == 0:
             drawing.box(MET1, x - 0.115, pick_y, x + 0.115, edge)
         via1(drawing, x, pick_y)
         pins.setdefault(net, []).append((x, pick_y, kind))
     return row.right
 
 
-def clock_devices(drawing):
+def clock_devices(drawing, slots=CLOCK_SLOTS, tracks=CLOCK_TRACKS):
     """Places every slot and returns the pick-up points of each net, the block width and the pfet row top."""
     pins = {}
-    tracks = max(CLOCK_TRACKS.values(), default=0) + 1
-    top_track = CLOCK_FIRST_TRACK + (tracks - 1) * CLOCK_TRACK_PITCH
+    count = max(tracks.values(), default=0) + 1
+    top_track = CLOCK_FIRST_TRACK + (count - 1) * CLOCK_TRACK_PITCH
     pfet_top = snap(top_track + 1.7)
     x = 1.5
-    for nfet, pfet in CLOCK_SLOTS:
+    for nfet, pfet in slots:
         right = x
         if nfet:
             right = max(right, clock_device(drawing, x, nfet, "n", CLOCK_NFET_Y, pfet_top, pins))
@@ -157,9 +163,9 @@ def clock_devices(drawing):
     return pins, width, pfet_top
 
 
-def draw_clocks(layout):
-    drawing = Drawing(layout, "vetsample_clocks")
-    pins, width, pfet_top = clock_devices(drawing)
+def draw_clocks(layout, name="vetsample_clocks", slots=CLOCK_SLOTS, tracks=CLOCK_TRACKS):
+    drawing = Drawing(layout, name)
+    pins, width, pfet_top = clock_devices(drawing, slots, tracks)
     vdd_bottom = snap(pfet_top + 0.6)
     vdd_top = snap(pfet_top + 1.35)
 
@@ -180,7 +186,7 @@ def draw_clocks(layout):
     # channel wires
     ports = {"clk": 0.0, "en": 0.0, "phi1": width, "phi1_b": width, "phi2": width, "phi2_b": width}
     for net, points in sorted(pins.items()):
-        y = CLOCK_FIRST_TRACK + CLOCK_TRACKS[net] * CLOCK_TRACK_PITCH
+        y = CLOCK_FIRST_TRACK + tracks[net] * CLOCK_TRACK_PITCH
         xs = [x for x, _, _ in points]
         x1, x2 = min(xs), max(xs)
         if net in ports:

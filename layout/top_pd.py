@@ -34,7 +34,7 @@ class Mirror:
 def draw_top_pd(layout, blocks):
     drawing = Drawing(layout, "vetsample_pd")
     bias, stage1, stage2, output, clocks = (blocks[name] for name in (
-        "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks"))
+        "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks_pd"))
     edge = 3.0
     pitch = 0.7
     row_y = 20.3
