@@ -30,13 +30,13 @@ xgated_enable_p gated_stack2 en_b gated_stack1 vdd sky130_fd_pr__pfet_01v8 w=0.4
 xgated_clock_p clk_gated clk_b_gated gated_stack2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, rise waits for the latch
 
 * phase-1 latch nand
-xlatch1_pull_up nand1 clk_b_gated vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width, fast rise on the clock edge
+xlatch1_pull_up nand1 clk_b_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ two fingers, drives the larger pass gate and the phi1_b driver
 xlatch1_feedback_up nand1 fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
 xlatch1_feedback_down nand1 fb2 nand1_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
 xlatch1_pull_down nand1_stack clk_b_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
 
 * phase-2 latch nand
-xlatch2_pull_up nand2 clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width, fast rise on the clock edge
+xlatch2_pull_up nand2 clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ two fingers, drives the larger pass gate and the phi2_b driver
 xlatch2_feedback_up nand2 fb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
 xlatch2_feedback_down nand2 fb1 nand2_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
 xlatch2_pull_down nand2_stack clk_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, light load
@@ -68,23 +68,27 @@ xdelay2_invert_p fb2 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 * Timing Mismatch of Current-Steering Charge Pumps" (title in translation from Korean).
 * the always-on pass gate stands in for the first inverter of the complement path, so
 * phi1 and phi1_b cross together.
-xpass1_n pass1 vdd nand1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi1 stage
-xpass1_p pass1 vss nand1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi1 stage
-xinverse1_n inverse1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double, drives the larger phi1_b stage
-xinverse1_p inverse1 nand1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi1_b stage, low leakage
-xphi1_n phi1 pass1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 $ six times, two tg1 nfets and the long phase routes
-xphi1_p phi1 pass1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.25 nf=8 ad=0.9744 as=1.218 pd=9.04 ps=11.3 $ eight times, phi1 rises with phi1_b falling, low leakage
-xphi1_b_n phi1_b inverse1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ four times, phi1_b falls with phi1 rising
-xphi1_b_p phi1_b inverse1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four times, two tg1 pfets
+* each output stage carries two channels' switches and about 40 fF of route and coupling.
+* the finger counts were balanced on the extraction, so that each phase crosses its complement
+* within about 20 ps at tt, ss_cold and ff_hot. the latch pull-ups are doubled because a slow
+* nand edge left the pass-gate path 100 ps behind the inverter path at ss_cold.
+xpass1_n pass1 vdd nand1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four fingers, carries the gate load of the phi1 stage
+xpass1_p pass1 vss nand1 vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 $ six fingers, carries the gate load of the phi1 stage
+xinverse1_n inverse1 nand1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width, sets the phi1_b rise against the phi1 fall
+xinverse1_p inverse1 nand1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four fingers, sets the phi1_b fall against the phi1 rise, low leakage
+xphi1_n phi1 pass1 vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 nf=2 ad=0.2088 as=0.4176 pd=2.02 ps=4.04 $ two narrow fingers, phi1 falls with phi1_b rising
+xphi1_p phi1 pass1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.25 nf=8 ad=0.9744 as=1.218 pd=9.04 ps=11.3 $ eight fingers, two tg1 nfets and the long phase routes, low leakage
+xphi1_b_n phi1_b inverse1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ two fingers, phi1_b falls with phi1 rising
+xphi1_b_p phi1_b inverse1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four fingers, two tg1 pfets and the long phase routes
 
 * phase-2 outputs
-xpass2_n pass2 vdd nand2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi2 stage
-xpass2_p pass2 vss nand2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi2 stage
-xinverse2_n inverse2 nand2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double, drives the larger phi2_b stage
-xinverse2_p inverse2 nand2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ double, drives the larger phi2_b stage, low leakage
-xphi2_n phi2 pass2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ eight times, phi2 falls with phi2_b rising
-xphi2_p phi2 pass2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.25 nf=12 ad=1.4616 as=1.7052 pd=13.56 ps=15.82 $ twelve times, phi2 carries the most route and coupling, low leakage
-xphi2_b_n phi2_b inverse2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 $ four times, phi2_b falls with phi2 rising
-xphi2_b_p phi2_b inverse2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.16 l=0.15 nf=4 ad=0.4582 as=0.6873 pd=4.32 ps=6.48 $ 3.8 times, phi2_b rises with phi2 falling at every corner
+xpass2_n pass2 vdd nand2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four fingers, carries the gate load of the phi2 stage
+xpass2_p pass2 vss nand2 vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=6 ad=0.7308 as=0.9744 pd=6.78 ps=9.04 $ six fingers, carries the gate load of the phi2 stage
+xinverse2_n inverse2 nand2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ double width, sets the phi2_b rise against the phi2 fall
+xinverse2_p inverse2 nand2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 $ four fingers, sets the phi2_b fall against the phi2 rise, low leakage
+xphi2_n phi2 pass2 vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 nf=3 ad=0.3944 as=0.3944 pd=3.88 ps=3.88 $ three narrow fingers, phi2 falls with phi2_b rising
+xphi2_p phi2 pass2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.25 nf=12 ad=1.4616 as=1.7052 pd=13.56 ps=15.82 $ twelve fingers, phi2 carries the most route and coupling, low leakage
+xphi2_b_n phi2_b inverse2 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=2 ad=0.2204 as=0.4408 pd=2.1 ps=4.2 $ two narrow fingers, phi2_b falls with phi2 rising
+xphi2_b_p phi2_b inverse2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.16 l=0.15 nf=4 ad=0.4582 as=0.6873 pd=4.32 ps=6.48 $ four narrow fingers, two tg2 pfets and the long phase routes
 
 .ends

@@ -45,7 +45,8 @@ def tracks(slots=clocks.CLOCK_SLOTS):
                 continue
             for x_upper, _, kind_upper in upper_points:
                 for x_lower, _, kind_lower in lower_points:
-                    if kind_upper == "n" and kind_lower == "p" and abs(x_upper - x_lower) < RISER_CLEARANCE:
+                    # risers exactly 0.45 um apart are clear, whatever the rounding of the sum that placed them
+                    if kind_upper == "n" and kind_lower == "p" and abs(x_upper - x_lower) < RISER_CLEARANCE - 1e-6:
                         below[lower].add(upper)
 
     assigned = {}

@@ -2,22 +2,24 @@ from clocks import CLOCK_SLOTS, draw_clocks
 
 # output stages and their drivers for both channels' switches, each as (finger width, fingers)
 SIZES = {
-    "phi1_n": (0.84, 3),
+    "phi1_n": (0.72, 2),
     "phi1_p": (0.84, 8),
     "phi1_b_n": (0.84, 2),
     "phi1_b_p": (0.84, 4),
-    "phi2_n": (0.84, 4),
+    "phi2_n": (0.68, 3),
     "phi2_p": (0.84, 12),
-    "phi2_b_n": (0.84, 2),
+    "phi2_b_n": (0.76, 2),
     "phi2_b_p": (0.79, 4),
-    "pass1_n": (0.84, 2),
-    "pass1_p": (0.84, 2),
-    "pass2_n": (0.84, 2),
-    "pass2_p": (0.84, 2),
+    "pass1_n": (0.84, 4),
+    "pass1_p": (0.84, 6),
+    "pass2_n": (0.84, 4),
+    "pass2_p": (0.84, 6),
     "inverse1_n": (0.84, 1),
-    "inverse1_p": (0.84, 2),
+    "inverse1_p": (0.84, 4),
     "inverse2_n": (0.84, 1),
-    "inverse2_p": (0.84, 2),
+    "inverse2_p": (0.84, 4),
+    "latch1_pull_up": (0.84, 2),
+    "latch2_pull_up": (0.84, 2),
 }
 
 
