@@ -27,6 +27,8 @@ xtg2p_n track2 phi2_b track2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 a
 * extraction of the clock generator alone, which the dut already carries. the switch gates are
 * devices there and here. couplings under 1 fF are added to ground. the phase and its complement
 * run side by side to both channels, so their couplings are kept between the nets.
+* the phases inside the extracted vetsample_pd take about 65 s per simulated us at this step,
+* about six minutes a corner for this deck, and read within 10 ps of it at tt and ss_hot.
 cphi1 phi1 0 21.9f
 cphi1_b phi1_b 0 9.3f
 cphi2 phi2 0 14.3f

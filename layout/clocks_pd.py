@@ -1,6 +1,6 @@
 from clocks import CLOCK_SLOTS, draw_clocks
 
-# output stages and their drivers for both channels' switches, each as (finger width, fingers)
+# output stages, their drivers and the latch pull-ups for both channels' switches, as (finger width, fingers)
 SIZES = {
     "phi1_n": (0.72, 2),
     "phi1_p": (0.84, 8),
