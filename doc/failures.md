@@ -498,3 +498,31 @@ metal 1 to metal 3, so the pins lost their metal and the obstruction covered the
 obstruction). The script now paints each pin's metal back under its
 label before writing, and Magic cuts the pins out with their spacing. The GDS is unchanged by
 the abstract.
+
+## Pseudo-differential version: the vbn2 kick of a common-mode step
+
+With both channels on the single-ended bias block, a full-scale common-mode step kicked vbn2
+with both channels' sinks at once. pd_line_excursion read 9.14 mV at ff_hot on the extraction
+(7.40 mV on the schematic) against 8 mV. A vbn2 line capacitor on vss twice as large read
+5.82 mV at ff_hot but 8.12 mV at fs_hot on the schematic, and four times as large left the
+outputs 493 mV off 1 us after the release from power-down at ss_cold, because the 2 uA reference
+must charge the whole line. The variant bias cell vetsample_bias_pd keeps the vss capacitor and
+adds three times its area as a capacitor from vbn2 to en. The rising en pushes that capacitor's
+channel charge onto the line and brings it near its level within about 60 ns. The line row then
+read 4.61 to 6.41 mV at the four corners and 6.23 mV at fs_hot, with vbp1 the largest line, and
+pd_powerup 0.524 mV at ss_cold (single extraction runs of pd_settle and pd_powerup, before the
+variant clock generator was placed). The cost is that noise on en while it is high reaches vbn2,
+which the datasheet states.
+
+## Pseudo-differential version: phase skew with both channels' switches
+
+The single-ended clock generator into two channels' switches and the phase routes of
+vetsample_pd read a phase skew of 0.942 ns at tt and 1.416 ns at ss_cold on the extraction
+against 0.1 ns. The routes carry 9 to 22 fF each and 13 to 26 fF between a phase and its
+complement, against the 5 fF the single-ended bench assumes, and the minimum-size output stages
+could not drive them. A first variant sized on the schematic read 0.174 ns at tt and 0.247 ns at
+ss_cold on the extraction, because the inverter path's l=0.25 pfet was slow and a slow nand edge
+through the pass gate left the true outputs about 100 ps behind their complements at ss_cold.
+The variant clock generator vetsample_clocks_pd has four-finger inverter pfets, four- and
+six-finger pass gates and two-finger latch pull-ups, with the output fingers set on the extracted
+cell. It read 0.012 to 0.060 ns (single extraction runs of pd_clocks at the four corners).
