@@ -239,9 +239,10 @@ def stage_parameters(stage, fit):
     return table
 
 
-def run_model(folder, parameters_path, name, samples, arguments):
+def run_model(folder, parameters_path, name, samples, arguments, pair=False):
     out = os.path.join(folder, f"{name}.txt")
-    command = ["vvp", "-n", os.path.join(folder, "vetsample.vvp"), f"+params={parameters_path}",
+    program = "vetsample_pd.vvp" if pair else "vetsample.vvp"
+    command = ["vvp", "-n", os.path.join(folder, program), f"+params={parameters_path}",
                f"+out={out}", f"+samples={samples}", f"+first_ns={1e9 * CHAIN_START:g}"] + arguments
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         status = subprocess.call(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -260,9 +261,12 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {value:.12e}\n")
 
 
-def compile_model(folder):
-    sources = [os.path.join(ROOT, "model", name) for name in ("vetsample.sv", "vetsample_tb.sv")]
-    if subprocess.call(["iverilog", "-g2012", "-o", os.path.join(folder, "vetsample.vvp")] + sources) != 0:
+def compile_model(folder, pair=False):
+    """The model and its testbench, or with pair the two-channel model, as vetsample.vvp or vetsample_pd.vvp."""
+    sources = [os.path.join(ROOT, "model", name) for name in ("vetsample.sv", "vetsample_pd.sv", "vetsample_tb.sv")]
+    target = os.path.join(folder, "vetsample_pd.vvp" if pair else "vetsample.vvp")
+    command = ["iverilog", "-g2012", f"-Pvetsample_tb.PAIR={int(pair)}", "-o", target] + sources
+    if subprocess.call(command) != 0:
         raise BenchError("the model does not compile")
 
 

@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module vetsample_tb;
+// PAIR = 1 drives vetsample_pd_model with vin on vinp and its mirror about +common_v on vinn,
+// and writes the differential source and output
+module vetsample_tb #(parameter bit PAIR = 1'b0);
   import vetsample_parameters::*;
 
   localparam real PERIOD_NS = 100.0;
@@ -12,8 +14,14 @@ module vetsample_tb;
   logic phi2 = 1'b0;
   real step_ns = STEP_NS;
   real vin, vout;
+  real vinn, voutp, voutn, common_v;
 
-  vetsample_model dut (.tick, .phi1, .phi2, .step_ns, .vin, .vout);
+  if (PAIR) begin : pair
+    vetsample_pd_model dut (.tick, .phi1, .phi2, .step_ns, .vinp(vin), .vinn, .voutp, .voutn);
+    assign vout = voutp - voutn;
+  end else begin : single
+    vetsample_model dut (.tick, .phi1, .phi2, .step_ns, .vin, .vout);
+  end
 
   // stimulus
   string shape, path;
@@ -65,6 +73,8 @@ module vetsample_tb;
       sine_amplitude_v = plusarg("sine_amplitude_v");
       sine_frequency_hz = plusarg("sine_frequency_hz");
     end
+    if (PAIR)
+      common_v = plusarg("common_v");
     first_ns = plusarg("first_ns");
     samples = $rtoi(plusarg("samples"));
     phi1_rise_ns = parameter_value("clocks.phi1_rise_ns");
@@ -83,6 +93,7 @@ module vetsample_tb;
     #(STEP_NS / 2.0) tick = 1'b1;
     #(STEP_NS / 2.0) tick = 1'b0;
     vin = source($realtime);
+    vinn = 2.0 * common_v - vin;
     phi1 = high($realtime, phi1_rise_ns, phi1_fall_ns);
     phi2 = high($realtime, phi2_rise_ns, phi2_fall_ns);
   end
@@ -100,7 +111,7 @@ module vetsample_tb;
   end
 
   always @(negedge phi1) if ($realtime >= first_ns && !sampled && !reading) begin
-    sampled_v = vin;
+    sampled_v = PAIR ? vin - vinn : vin;
     sampled = 1'b1;
   end
 

@@ -252,3 +252,45 @@ def test_block_fixture_drives_as_the_whole_circuit_benches():
     assert len(sources) == 5
     assert all(line in harness for line in sources)
     assert "ven en_drive 0 {vdd}" in deck_lines("benches/ramp.sp")
+
+
+# the two-channel model
+
+@pytest.fixture(scope="module")
+def pair_folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("pair")
+    bench.compile_model(str(path), pair=True)
+    return path
+
+
+def run_pair(folder, name, arguments, samples=64, **changes):
+    parameters = dict(LINEAR, **{key.replace("__", "."): value for key, value in changes.items()})
+    path = str(folder / f"{name}.parameters")
+    bench.write_parameters(path, parameters)
+    return bench.run_model(str(folder), path, name, samples, arguments + ["+common_v=0.4"], pair=True)
+
+
+def test_pair_has_the_chain_gain_on_the_differential_input(pair_folder):
+    source, held = run_pair(pair_folder, "linear", RAMP[:3] + ["+ramp_start_ns=400", "+ramp_stop_ns=6900"])
+    figures = sampled.endpoint_figures(source, held)
+    assert figures["gain"] == pytest.approx(0.72, abs=1e-4)
+    assert figures["inl_mv"] < 0.005
+    assert source[0] == pytest.approx(2 * (0.2 + 0.4 * 101 / 6500 - 0.4), abs=2e-4)
+    assert held[-1] > held[0]
+
+
+def test_pair_cancels_the_even_bow_and_keeps_the_odd(pair_folder):
+    # the 2.0 mV bow of the single chain from 0.045 (x - 1.1)^2 leaves the difference
+    source, held = run_pair(pair_folder, "even", RAMP, stage2__p2=0.045)
+    assert sampled.endpoint_figures(source, held)["inl_mv"] < 0.1
+    # 0.5 (x - 1.1)^3 bows each hold2 by 1.54 mV from its endpoint line, antiphase, so the
+    # difference by 3.08 mV, 2.46 mV at the outputs and 3.42 mV at the input
+    source, held = run_pair(pair_folder, "odd", RAMP, stage2__p3=0.5)
+    assert sampled.endpoint_figures(source, held)["inl_mv"] == pytest.approx(3.42, rel=0.05)
+
+
+def test_pair_without_a_common_mode_fails(pair_folder):
+    path = str(pair_folder / "nocommon.parameters")
+    bench.write_parameters(path, LINEAR)
+    with pytest.raises(bench.BenchError):
+        bench.run_model(str(pair_folder), path, "nocommon", 64, RAMP, pair=True)
