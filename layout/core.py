@@ -6,7 +6,6 @@ from bias import draw_bias
 from clocks import draw_clocks
 from output import draw_output
 from stage1 import draw_stage1
-from stage1_pd import draw_stage1_pd
 from stage2 import draw_stage2
 from top import draw_top
 from top_pd import draw_top_pd
@@ -16,7 +15,7 @@ def build(folder, names=None):
     layout = kdb.Layout()
     layout.dbu = 0.001
     blocks = {}
-    for draw in (draw_bias, draw_stage1, draw_stage2, draw_output, draw_clocks, draw_stage1_pd):
+    for draw in (draw_bias, draw_stage1, draw_stage2, draw_output, draw_clocks):
         drawing = draw(layout)
         blocks[drawing.cell.name] = drawing
     tops = [draw_top(layout, blocks), draw_top_pd(layout, blocks)]

@@ -3,15 +3,15 @@ from devices import (MET1, MET2, MET3, MET4, NWELL, TAP_WIDTH, WELL_SPACE, Drawi
                      tap_row, via1, via2, well_tap_column)
 
 
-def draw_stage1(layout, name="vetsample_stage1", follower_length=0.18):
-    drawing = Drawing(layout, name)
+def draw_stage1(layout):
+    drawing = Drawing(layout, "vetsample_stage1")
     height = 25.0
     rail = 0.8
     middle = 9.0
     hold_y = 7.635
 
     # follower in its own well on follow, gates strapped below
-    follower = mos_row(drawing, 3.0, middle - 5.0, "p", 10.0, follower_length, 12, dummies=1, gate_side="bottom")
+    follower = mos_row(drawing, 3.0, middle - 5.0, "p", 10.0, 0.18, 12, dummies=1, gate_side="bottom")
     follower_tap_x = snap(follower.right + 0.3)
     well_tap_column(drawing, follower_tap_x, follower.bottom, follower.top)
     follower_well_right = snap(follower_tap_x + TAP_WIDTH + 0.4)

@@ -33,7 +33,6 @@ class Mirror:
 
 def draw_top_pd(layout, blocks):
     drawing = Drawing(layout, "vetsample_pd")
-    blocks = dict(blocks, vetsample_stage1=blocks["vetsample_stage1_pd"])
     bias, stage1, stage2, output, clocks = (blocks[name] for name in (
         "vetsample_bias", "vetsample_stage1", "vetsample_stage2", "vetsample_output", "vetsample_clocks"))
     edge = 3.0
