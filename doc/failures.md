@@ -526,3 +526,30 @@ through the pass gate left the true outputs about 100 ps behind their complement
 The variant clock generator vetsample_clocks_pd has four-finger inverter pfets, four- and
 six-finger pass gates and two-finger latch pull-ups, with the output fingers set on the extracted
 cell. It read 0.012 to 0.060 ns (single extraction runs of pd_clocks at the four corners).
+
+## Pseudo-differential version: supply ripple in the difference
+
+pd_supply read 0.454 mV at ss_cold on the extraction against at most 0.2 mV (single run of
+pd_supply at ss_cold). Channel p at 0.6 V holds hold1 at 1.52 V under 1.71 V, so its eight
+stage-1 source units sit at a Vsd of 0.185 V against 0.571 V in channel n, with four times the
+output conductance (0.72 against 0.18 uS a unit). TG1's hold step adds to channel p's held ripple
+where it takes some from channel n's. Schematic probes at ss_cold with single blocks on a
+ripple-free supply put most of the difference in stage 1 (0.366 to 0.119 mV), and within it in
+the sources (0.087 mV with only the sources ripple-free). Source units as series pairs left
+0.348 mV, so it is the level of hold1 that matters more than the sources' output resistance.
+
+Three attempts were made, each on the pseudo-differential version only:
+- TG1 with a pfet of W 4 read 0.267 mV at ss_cold and 0.179 mV at tt on the schematic
+  (0.366 and 0.147 mV without it), and a dummy pfet on hold1 made the tone worse (0.402 mV).
+- SF1 at W 240 read 0.196 mV at ss_cold on the schematic, but pd_sine at tt rose from 2.09 to
+  3.02 mV there, too close to 3.125 mV to draw.
+- SF1 at L 0.17, drawn as a variant stage 1 (commit bc8d326), read 0.140, 0.283, 0.136 and
+  0.063 mV on the extraction at tt, ss_cold, ss_hot and ff_hot. It lowers hold2 at 0.2 V input
+  by about 40 mV at ff_hot and 31 mV at fs_hot, which leaves the stage-2 sink about 22 mV of
+  saturation margin at fs_hot against 50 mV, so it was taken out again (commit 28244e2).
+
+Every SF1 change that lowers the top of the range at ss_cold lowers the bottom at the hot corners
+as much or more. These probes ran at reltol 1e-4, because at ngspice's default the schematic read
+0.342 and 0.225 mV at ss_cold and tt, against 0.367 and 0.147 mV at 1e-4. The extraction of the
+third attempt read 0.283 and 0.140 mV at the default and 0.282 and 0.147 mV at 1e-4, so the bench
+keeps the default.
