@@ -28,9 +28,10 @@ lef: gds
 		test -s build/lef/$$cell.lef || { echo "error: no build/lef/$$cell.lef" >&2; exit 1; }; \
 	done
 
-# the picture of the top cell in the documentation
+# the pictures of the top cells in the documentation
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/vetsample.gds doc/layout.png 1000
+	$(PYTHON) layout/picture.py build/gds/vetsample_pd.gds doc/layout_pd.png 1000
 
 # the datasheet's plots, from the run folders of the last sign-off run of signoff/vetsample.toml
 figures: deps
@@ -46,11 +47,23 @@ typical: deps gds
 unit: deps lef
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each into a log of its own, printed in order once all have ended,
+# so that the short configurations take the cores that the faults of the long one leave idle
 signoff: deps lef
-	@status=0; \
-	for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || status=1; \
+	@mkdir -p build/logs; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+		name=$$(basename $$config .toml); \
+		rm -f build/logs/$$name.log build/logs/$$name.status; \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+		  echo "signoff run $$config ended" ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $$configs; do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "error: signoff run $$config did not pass"; status=1; }; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -12,7 +12,8 @@ vsourcen sourcen 0 pwl(0 0.3 1.075u 0.3 1.076u 0.35 1.675u 0.35 1.676u 0.5 2.275
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.95u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 2.95u
 wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn)
 .endc
 .end

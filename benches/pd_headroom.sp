@@ -47,7 +47,8 @@ xshadow_mirror mirror_drain mirror_gate 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2
 .save @m.xshadow_cascodep.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_cascoden.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xshadow_outputp.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_outputn.msky130_fd_pr__pfet_01v8[vdsat]
 .control
-tran 0.1n 1.6u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 1.6u
 
 * margins of every source, both channels
 let stage1p = v(vdd) - v(stage1p_drain) - abs(@m.xshadow_stage1p.msky130_fd_pr__pfet_01v8[vdsat])

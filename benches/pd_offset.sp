@@ -10,7 +10,8 @@ vsourcen sourcen 0 0.4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 0.8u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 0.8u
 wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn)
 .endc
 .end

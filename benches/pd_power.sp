@@ -9,7 +9,8 @@ vsourcen sourcen 0 sin(0.4 -0.2 1.09375meg 0.5u)
 
 .save v(vdd) i(vdd)
 .control
-tran 0.1n 2.5u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 2.5u
 * 20 clock periods after the bias has settled
 meas tran supply_current avg i(vdd) from=0.5u to=2.5u
 let supply_power_uw = -1e6 * supply_current * v(vdd)[0]

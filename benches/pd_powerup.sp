@@ -12,13 +12,14 @@ vsourcen sourcen 0 pwl(0 0.6 1u 0.6 1.001u 0.2)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 2.75u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 2.75u
 wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn) v(en)
 
 * reference run, enabled from the start
 alterparam release = 1p
 reset
-tran 0.1n 2.75u
+tran 0.5n 2.75u
 wrdata reference.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn) v(en)
 .endc
 .end

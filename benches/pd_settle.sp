@@ -12,7 +12,8 @@ vsourcen sourcen 0 pwl(0 0.6 0.875u 0.6 0.876u 0.2 1.475u 0.2 1.476u 0.6 2.075u 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 3.95u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 3.95u
 wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn) v(xdut.vbp1) v(xdut.vbn2) v(xdut.vbp3)
 .endc
 .end

@@ -11,7 +11,8 @@ vsourcen sourcen 0 sin(0.4 -0.2 1.09375meg 0.5u)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 6.95u
+* a 0.5 ns step limit keeps the two-channel runs inside the sign-off time
+tran 0.5n 6.95u
 wrdata waves.txt v(vdd) v(xdut.phi1) v(xdut.phi2) v(sourcep) v(sourcen) v(voutp) v(voutn)
 .endc
 .end

@@ -10,7 +10,7 @@ against the corners, the layout and the extraction, and added the rows from the 
 and hot corner on. A third round, once every binding row stood on the extraction, ran the
 extracted circuit outside the project's benches and read the plan for the pseudo-differential
 version and the integration views. It added the next nine rows, of which the last five are for
-the pseudo-differential version, which is not built yet. A fourth round read the cost of the
+the pseudo-differential version. A fourth round read the cost of the
 margins against the pseudo-differential budget and the plan for a drain node held without a
 spare current, and added the last seven rows.
 
@@ -188,7 +188,8 @@ spare current, and added the last seven rows.
      - serious
      - SF2 draws from a drain node of its own with a reservoir, which also damps the rising
        approach of stage 2 and the output follower. See doc/failures.md.
-     - row settling_margin (2 mV) at every corner on the extraction; pd_settling later
+     - row settling_margin (2 mV) at every corner on the extraction; pd_settling in
+       signoff/vetsample_pd.toml, whose settle bench steps antiphase and common mode
    * - Supply ripple reached the held output 21 to 24 dB below the input, mostly through SF2's
        drain on vdd, and no row covered it.
      - serious
@@ -196,7 +197,7 @@ spare current, and added the last seven rows.
        follows vdd. The bias lines follow the supply more closely and TG1's hold1 junction in the
        vdd well is halved. After those three attempts the row is missed on the extraction by 0.2
        to 1.8 dB and stands in signoff/pending (doc/failures.md).
-     - row supply_rejection; pd_supply later
+     - row supply_rejection; pd_supply in signoff/vetsample_pd.toml (unmet, in signoff/pending)
    * - An SF2 with its body on its own source breaks the level window at ss_cold and sf_cold.
      - serious
      - SF2 keeps its body on vss. The second harmonic was attacked through TG1, and the
@@ -207,48 +208,48 @@ spare current, and added the last seven rows.
        the output.
      - serious
      - pd_offset_sigma is judged at the outputs, as offset_sigma, at 4 mV.
-     - pd_offset_sigma, when the pseudo-differential version is built
+     - pd_offset_sigma in signoff/vetsample_pd.toml
    * - A power-up figure taken on the difference cannot see a late bias line, which moves both
        channels alike.
      - serious
      - pd_powerup takes each output against its own reference sample and prints the
        difference beside it.
-     - pd_powerup, when the pseudo-differential version is built
+     - pd_powerup in signoff/vetsample_pd.toml
    * - The planned two-channel rows need about 375 us of two-channel transient, 12 to 16
        minutes on 8 cores on top of today's sign-off.
      - serious
      - SFDR from 64 samples, no mismatch SFDR run, the supply row at one differential input,
        and a whole CI run timed before the rows are kept.
-     - CI time of the pseudo-differential configuration, when it is built
+     - the timed whole CI run recorded in the README
    * - An abstract with pins on every label and obstruction only over drawn metal lets chip
        wiring cross hold1 and hold2.
      - serious
      - Pins only for the ports, obstruction on metal 1 to metal 5 over the whole outline, and a
        test of the project's own that reads the abstract. A metal-5 plane on vss over both hold
        arrays is drawn in the top cell and is in its extraction.
-     - the lef check of the top cell in signoff/vetsample_core.toml; tests/test_abstract.py,
-       which runs tools/abstract.py on the built abstract
+     - the lef check of both top cells in signoff/vetsample_core.toml; tests/test_abstract.py,
+       which runs tools/abstract.py on both built abstracts
    * - Some planned pseudo-differential limits could not fail or could not pass: pd_linearity at
        3 mV passes a dead channel, pd_supply at zero input reads exactly zero, antiphase steps
        cancel the line kick, and doubled switch loads push the phase skew past 0.1 ns.
      - minor
      - pd_linearity at 1 mV, pd_supply at +0.4 V, the pd settle bench also steps common mode,
        and variant bias and clock cells where the rows need them.
-     - pd_linearity, pd_supply and the pd line and clock rows, when the pseudo-differential
-       version is built
+     - pd_linearity, pd_supply, pd_line_excursion and the pd clock rows in
+       signoff/vetsample_pd.toml, with the variant cells vetsample_bias_pd and vetsample_clocks_pd
    * - The stage-2 drain node is held by a pfet shunt that takes the 8 uA that SF2 does not use.
        Each channel draws 60 uA, so two channels on one bias block draw about 245 uW against
        the pseudo-differential budget of 230 uW.
      - serious
      - An nfet cascode that carries SF2's own current holds the node, on a line from the bias
        block. The shunt, its feed and the reservoir are gone.
-     - power_budget (at most 125 uW at tt); pd_power, when the pseudo-differential version is
-       built
+     - power_budget (at most 125 uW at tt); pd_power in signoff/vetsample_pd.toml
    * - The kick of a full-scale step on vbn2 reads 7.53 mV at fs_hot on the extraction, 6% from
        the 8 mV line row, and no configuration judges the line row at the crossings.
      - minor
      - line_excursion joins the crossing configuration.
-     - line_excursion in signoff/vetsample_crossings.toml at sf_cold and fs_hot
+     - line_excursion in signoff/vetsample_crossings.toml at sf_cold and fs_hot; pd_line_excursion
+       and the pd clock rows at fs_hot in signoff/vetsample_pd_crossings.toml
    * - A cascode gate line that copies the old node level needs 1.80 V at ss_cold and 1.71 V,
        above the supply before its feed has any room.
      - serious

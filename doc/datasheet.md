@@ -285,6 +285,12 @@ the model's 1024-sample ramp read an INL of 81.4 mV at tt against the 3 mV limit
 the four corners over it, so the fault is caught. At ff_hot, where hold1 sits lowest, the nfet
 alone carries it and the model read 1.64 mV.
 
+model/vetsample_pd.sv holds vetsample_pd_model, two chains on shared phases for the
+pseudo-differential version. Both channels take the same fitted parameters, so the model carries
+the odd-order bow of the difference and none of the mismatch between the channels. The testbench
+with its parameter PAIR set drives vinp with the stimulus and vinn with its mirror about
++common_v, and writes the differential source and output. No row judges it yet.
+
 ## Crossings
 
 The locked corners do not cover every combination of the specification's ranges. `make

@@ -553,3 +553,25 @@ as much or more. These probes ran at reltol 1e-4, because at ngspice's default t
 0.342 and 0.225 mV at ss_cold and tt, against 0.367 and 0.147 mV at 1e-4. The extraction of the
 third attempt read 0.283 and 0.140 mV at the default and 0.282 and 0.147 mV at 1e-4, so the bench
 keeps the default.
+
+## Sign-off time with the pseudo-differential version
+
+The first whole CI run with the pseudo-differential configurations (commit 8fd8589, a fresh clone
+with an empty HOME) took 2467 s against the 30 minutes allowed. The configurations ran one after
+another: vetsample 16 min (spec 598 s, faults 327 s), the drawn core 3 min, the crossings 2 min,
+vetsample_pd 19 min (spec 917 s, fault 196 s) and the pd crossings 3 min. Each two-channel
+extraction ran at about 32 s per simulated microsecond with eight runs at once.
+
+Three changes followed, and no row was dropped:
+- every pd bench but the clock and supply benches runs with a 0.5 ns step limit instead of
+  0.1 ns. A pd_ramp run at tt on the extraction took 87 s against 149 s at 0.2 ns, and its INL
+  moved from 0.257 to 0.225 mV. Against the first CI run, single extraction runs at 0.5 ns read
+  pd_sfdr 59.80 and 64.76 dB at ss_cold and tt (59.53 and 64.24), pd_common_mode 0.866 mV at
+  ff_hot (0.839) and pd_function 1.481 mV at ss_hot (1.457). pd_supply at ss_cold read 0.393 mV
+  against 0.296 mV, so the supply bench keeps the 0.1 ns step, because its tone is a fraction of a
+  millivolt on a 20 mV ripple;
+- the drawn core judges vetsample_pd by its headroom bench (1.6 us) rather than a second run of
+  the pd settle bench, which signoff/vetsample_pd.toml already runs;
+- `make signoff` starts every configuration at once and prints their logs in order when all have
+  ended, so that the short configurations use the cores that the long one leaves idle during its
+  faults.
