@@ -29,9 +29,9 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 ## Results
 
-The extracted and model figures come from the whole CI run of commit 3ff18dd (`bash .ci/run` in a
-fresh clone with an empty HOME, 954 s on 8 cores), which ran `signoff run` on every configuration
-in signoff/. The drawn-core and crossing configurations ended SIGNOFF PASS.
+The extracted and model figures come from the whole CI run of commit 99eab84 (`bash .ci/run` in a
+fresh clone with an empty HOME, 1484 s on 8 cores), which ran `signoff run` on every configuration
+in signoff/ at once. The drawn-core and both crossing configurations ended SIGNOFF PASS.
 signoff/vetsample.toml ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
 signoff/pending with its best figure. The stretch row sfdr is unmet at ss_hot and ff_hot and is
 listed there too. Every binding row of the specification is met. Every bench that instantiates
@@ -154,6 +154,89 @@ samples carries about 13% of statistical spread. The bias block sets most of the
 stage-1 source units add little, but they must be the pfet diode's unit to mirror its current,
 and a smaller diode would raise the largest share.
 
+## Pseudo-differential version
+
+vetsample_pd is a second top cell for a differential sense path. Two channels, each a stage 1, a
+stage 2 and an output follower as in vetsample, share one bias block and one clock generator, and
+the comparators take voutp - voutn. What the two channels have in common leaves the difference:
+the even-order bow of the transfer, the charge that each switch injects in proportion to vdd, the
+kick of the shared bias lines and the bias block's share of the offset. The odd-order bow, the
+mismatch between the channels and the difference of their levels remain.
+
+```
+  sourcep --20k-- vinp --> stage1 --hold1p--> stage2 --hold2p--> output --> voutp -- 0.5 pF
+                              vbp1 |  phi1        vbn2 |  phi2       vbp3 |
+  iref --> bias_pd ---------------+-------------------+-----------------+   (one set of lines for both channels)
+  clk, en --> clocks_pd ---------------> phi1 phi1_b phi2 phi2_b (both channels, equal wires)
+  sourcen --20k-- vinn --> stage1 --hold1n--> stage2 --hold2n--> output --> voutn -- 0.5 pF
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 105 C |
+| vinp, vinn | input | each 0.2 to 0.6 V through its own 20 kOhm divider, -0.4 to +0.4 V differential at a common mode of 0.4 V |
+| clk | input | 10 MHz, 50% duty, 1.8 V CMOS |
+| en | input | high to operate, low for power-down, from a quiet driver |
+| iref | input | 2 uA from vdd into the pin for both channels, switched off upstream while en is low |
+| voutp, voutn | output | held samples, each into 0.5 pF |
+
+The signal blocks are the cells of vetsample. The shared blocks drive twice the single-ended load,
+so both are variant cells of their own, and vetsample keeps its signed-off blocks.
+
+| Block | File | Change against the single-ended cell |
+|---|---|---|
+| vetsample_bias_pd | cells/vetsample_bias_pd.spice | a second vbn2 line capacitor, three times the first, with its gate on en, so that a common-mode step of both channels kicks vbn2 by less than 8 mV and the rising en brings the line to its level within about 60 ns |
+| vetsample_clocks_pd | cells/vetsample_clocks_pd.spice | larger inverter, pass-gate, latch and output devices, for phase routes of 9 to 22 fF each and 13 to 26 fF between a phase and its complement |
+
+Most of vbn2's capacitance hangs on en, so noise on en while it is high reaches the sink line of
+both channels. en presents about 2.5 pF to its driver.
+
+signoff/vetsample_pd.toml judges every pd row on the extraction of vetsample_pd at the four
+locked corners, and signoff/vetsample_pd_crossings.toml the line, settling and clock rows at
+fs_hot. The extracted figures come from the whole CI run of commit 99eab84, the schematic
+figures from `signoff sim signoff/vetsample_pd.toml BENCH --corner C --schematic` of each bench at
+each corner on the same commit, except the offset, whose 30 mismatch samples were run on the
+extraction only. The schematic carries no wire loads, and the variant clock generator was sized
+on the extraction, so the schematic misses four rows that the extraction meets or misses by
+less: pd_linearity, pd_sfdr, pd_supply and pd_phase_skew. Linearity, function, SFDR, common mode
+and supply are referred to the differential input. Settling, power-up, offset and the output
+levels are at the outputs. Every pd bench but the supply and clock benches runs with a 0.5 ns
+step limit, which doc/failures.md records with what it moved.
+
+| Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
+|---|---|---|---|---|---|---|
+| pd_power | at most 230 uW | 226.99 | tt |  | 214.09 | met on the extraction |
+| pd_linearity | at most 1 mV | 0.634 | ss_cold | 0.290 to 0.634 | 1.273 (ss_cold) | met on the extraction |
+| pd_function | at most 3.125 mV | 1.481 | ss_hot | 0.646 to 1.480 | 2.840 (ss_cold) | met on the extraction |
+| pd_sfdr | at least 60 dB | 59.798 | ss_cold | 59.798 to 64.763 | 54.039 (ss_cold) | missed on the extraction, pending |
+| pd_common_mode | at most 1 mV | 0.866 | ff_hot | 0.122 to 0.866 | 0.931 (ff_hot) | met on the extraction |
+| pd_supply | at most 0.2 mV | 0.296 | ss_cold | 0.066 to 0.296 | 0.242 (ss_cold) | missed on the extraction, pending |
+| pd_offset_sigma | at most 4 mV | 2.714 | tt |  | not run | met on the extraction |
+| pd_settling | at most 3 mV | 1.096 | ss_hot | 0.428 to 1.096 | 0.329 (ss_hot) | met on the extraction |
+| pd_powerup | at most 3 mV | 0.669 | ss_hot | 0.486 to 0.669 | 0.579 (ss_hot) | met on the extraction |
+| pd_line_excursion | at most 8 mV | 6.685 | ss_hot | 4.797 to 6.686 | 3.214 (ff_hot) | met on the extraction |
+| pd_saturation_margin | at least 50 mV | 76.415 | ss_cold | 76.415 to 208.65 | 77.507 (ss_cold) | met on the extraction |
+| pd_output_low | at least 0.3 V | 0.432 | ff_hot | 0.432 to 1.175 | 0.431 (ff_hot) | met on the extraction |
+| pd_output_high | at most 1.55 V | 1.483 | ss_cold | 0.701 to 1.483 | 1.485 (ss_cold) | met on the extraction |
+| pd_phase_gap | at least 0.5 ns | 3.131 | ff_hot | 3.131 to 5.140 | 2.010 (ff_hot) | met on the extraction |
+| pd_phase_gap_release | at least 0.5 ns | 2.960 | ff_hot | 2.960 to 4.206 | 1.904 (ff_hot) | met on the extraction |
+| pd_phase_skew | at most 0.1 ns | 0.060 | ss_hot | 0.012 to 0.060 | 0.122 (ss_hot) | met on the extraction |
+| pd_settling (fs_hot crossing) | at most 3 mV | 0.663 | fs_hot |  |  | met on the extraction |
+| pd_line_excursion (fs_hot crossing) | at most 8 mV | 6.382 | fs_hot |  |  | met on the extraction |
+| pd_phase_gap (fs_hot crossing) | at least 0.5 ns | 4.297 | fs_hot |  |  | met on the extraction |
+| pd_phase_gap_release (fs_hot crossing) | at least 0.5 ns | 3.850 | fs_hot |  |  | met on the extraction |
+| pd_phase_skew (fs_hot crossing) | at most 0.1 ns | 0.063 | fs_hot |  |  | met on the extraction |
+
+pd_supply is missed at ss_cold, where channel p at the top of the range holds hold1 at 1.52 V under
+1.71 V and its stage-1 sources carry four times channel n's output conductance. Three attempts
+are recorded in doc/failures.md. The one that read best on the extraction, SF1 at L 0.17, lowers
+the bottom of the range at the hot corners until the stage-2 sink keeps about 22 mV of margin at
+fs_hot, so it was taken out. pd_sfdr is missed at ss_cold by the third harmonic, which the
+difference keeps, and no change aimed at it has been tried. Both stand in signoff/pending.
+
+The model's two-channel wrapper, vetsample_pd_model in model/vetsample_pd.sv, runs two chains on
+shared phases with the same fitted parameters. No row judges it.
+
 ## Operation
 
 The sampling instant is the falling edge of phi1, just after the rising edge of clk. While clk
@@ -179,14 +262,16 @@ lines are parked at their rails and the circuit draws leakage only.
 | vetsample_output | cells/vetsample_output.spice | 36 um2 pfet follower at 12 uA in its own well |
 | vetsample_clocks | cells/vetsample_clocks.spice | en gate, non-overlap latch, true and complement outputs through equal stage counts |
 | vetsample | cells/vetsample.spice | top level; its drawing places and routes every block |
+| vetsample_bias_pd, vetsample_clocks_pd, vetsample_pd | cells/ | the pseudo-differential version's variant blocks and top level |
 
 ## Layout
 
 The layout is drawn from the PDK's rules with klayout.db shapes, one file a cell:
 layout/devices.py holds the device primitives and the helpers that the cells share, layout/bias.py,
-stage1.py, stage2.py, output.py and clocks.py draw the blocks, and layout/top.py the top cell
-vetsample. `make gds` runs layout/core.py, which writes every cell into build/gds, and `make
-picture` writes doc/layout.png from it.
+stage1.py, stage2.py, output.py and clocks.py draw the blocks, layout/bias_pd.py and clocks_pd.py
+the pseudo-differential version's variants with the same functions, layout/top.py the top cell
+vetsample and layout/top_pd.py the top cell vetsample_pd. `make gds` runs layout/core.py, which writes every cell into build/gds, and `make
+picture` writes doc/layout.png and doc/layout_pd.png from it.
 
 ![Top cell](doc/layout.png)
 
@@ -197,15 +282,26 @@ picture` writes doc/layout.png from it.
 | vetsample_output | 25.1 x 25.0 | SF3 in its own n-well on vout, three source units in one row with end dummies |
 | vetsample_bias | 134.3 x 20.6 | reference in the middle of the nfet mirror row, pfet diode row, line switches, park devices, the pfet line capacitors at the two ends of the cell, the cascode line's level diode in its own well and its 4 pF capacitor at the right end |
 | vetsample_clocks | 60.8 x 8.7 | true and complement paths drawn as matched twins |
+| vetsample_bias_pd | 155.9 x 20.6 | vetsample_bias with the second vbn2 capacitor beside the first |
+| vetsample_clocks_pd | 84.3 x 8.7 | vetsample_clocks with multi-finger inverters, pass gates, latch pull-ups and outputs |
 | vetsample | 168.7 x 62.6 | signal path left to right, bias below, clock generator above stage 1 with its four phases in a channel over a vss shield, a vdd plate under the vbp1 and vbp3 tracks, vcascode on a track of its own above them, a metal-5 plane on vss over both hold arrays, the outline from 0,0 and every port on its edge |
+
+vetsample_pd is 261.7 by 109.5 um. Channel p is placed above a horizontal axis and channel n is
+its mirror image below, and the clock generator and the bias block sit on the axis, so that every
+phase and every bias line forks exactly on the axis and reaches both channels over wires of the
+same length, and both hold arrays lie at the same distance from it. The blocks are placed, not
+redrawn. The long clock generator leaves the left third of the outline mostly to the supply,
+input and phase wiring.
+
+![Pseudo-differential top cell](doc/layout_pd.png)
 
 Every dummy finger of a follower has its gate on the follower's own source net. The hold
 capacitors are cap_mim_m3_1 units whose bottom plates form one vss sheet. Their dummies have
 both plates on vss, so LVS drops them as shorted devices. The top cell labels its ports and the
 nets that the benches probe (hold1, hold2, the four phases and the four bias lines).
 
-`make lef` writes the abstract build/lef/vetsample.lef from the GDS with Magic (layout/lef.tcl).
-It has a pin for each of the seven ports and obstruction on li1 and metal 1 to metal 5 over the
+`make lef` writes the abstracts build/lef/vetsample.lef and vetsample_pd.lef from the GDS with
+Magic (layout/lef.tcl). Each has a pin for each port of its port table (seven and nine) and obstruction on li1 and metal 1 to metal 5 over the
 rest of the outline. The drawn-core configuration checks it against the layout, and
 tools/abstract.py, run by the unit tests, checks that every pin can be reached from the
 outline's edge and that nothing else is left open. The datasheet's Integration section has the
@@ -222,11 +318,11 @@ that everything that fails is listed in signoff/pending with its reason.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages of requirements.txt, draws the layout, then runs every bench once at the typical corner, JOBS benches at a time (default the core count), and prints each bench's figures and rows as it ends |
-| `make test` | what CI runs: the tests, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ at once, each log printed in order when all have ended, then signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make test` |
 | `make gds` | draws the blocks and the top cell into build/gds |
-| `make lef` | writes the abstract of the top cell into build/lef from its GDS |
-| `make picture` | writes doc/layout.png from the drawn top cell |
+| `make lef` | writes the abstracts of both top cells into build/lef from their GDS |
+| `make picture` | writes doc/layout.png and doc/layout_pd.png from the drawn top cells |
 | `make figures` | writes the datasheet's plots from the run folders of the last `signoff run` of signoff/vetsample.toml, and prints the bow of each stage from the model's fits |
 | `make crossings` | runs each block's shortest bench and the whole circuit at every crossing of the ranges, once |
 | `make releases` | releases the whole circuit from power-down at eight phases of clk at tt, ss_cold and sf_cold |
@@ -235,8 +331,10 @@ that everything that fails is listed in signoff/pending with its reason.
 | Configuration | Kind | Judges |
 |---|---|---|
 | signoff/vetsample.toml | models | every row of the specification on the extraction and the model at the four locked corners, the project's settling margin, supply rejection, clock and bias line rows, and the three circuit faults |
-| signoff/vetsample_core.toml | analog | DRC and LVS of every block and of the top cell, the top cell's abstract, settling on the top cell's extraction, and the layout fault |
+| signoff/vetsample_core.toml | analog | DRC and LVS of every block and of both top cells, both abstracts, settling on the extraction of vetsample, headroom on that of vetsample_pd, and the layout fault |
 | signoff/vetsample_crossings.toml | models | the rows that missed at sf_cold and fs_hot before they were mended |
+| signoff/vetsample_pd.toml | models | every row of the pseudo-differential version on the extraction of vetsample_pd at the four locked corners, and its planted fault |
+| signoff/vetsample_pd_crossings.toml | models | the pseudo-differential line, settling and clock rows at fs_hot |
 
 While designing, one bench is run at one corner with
 `signoff sim signoff/vetsample.toml BENCH --corner tt`.
@@ -246,7 +344,7 @@ While designing, one bench is run at one corner with
 | cells | one block a file, and the top level |
 | layout | the layout script, the script that printed its clock track table, and the picture script |
 | benches | ngspice decks, one a row group, the clocked fixture (harness.spice) and the tracking fixture (track.spice) |
-| model | the real-number model (vetsample.sv), its testbench, the model bench (bench.py) and its block and whole-circuit decks |
+| model | the real-number model (vetsample.sv), its two-channel wrapper (vetsample_pd.sv), its testbench, the model bench (bench.py) and its block and whole-circuit decks |
 | tools | tools/sampled.py, the sample, ramp, sine, settling, supply, line, offset and power-up figures, and tools/stagefit.py, the model's fits, figures and stage bows |
 | tests | tests of the two tools, of the model and its bench, of the bench shadow sizes and of the layout table, their cases, and the planted faults |
 | signoff | the configurations, the copy of the locked limits, the shared bench list, the crossing and analysis configurations, and the pending list |

@@ -368,6 +368,85 @@ with their direction and use, the origin, each pin on the outline's edge with no
 its layer over it, and obstruction on li1 and metal 1 to metal 5 everywhere else. The unit tests
 run it on the built abstract.
 
+## Pseudo-differential version
+
+vetsample_pd holds vinp and vinn on two channels for a differential sense path. Each channel is a
+stage 1, a stage 2 and an output follower of vetsample, and both share one bias block and one clock
+generator, so the comparators take voutp - voutn. The even-order bow, the charge that the
+switches inject in proportion to vdd, the kick of the shared bias lines and the bias block's
+share of the offset are common to both channels and leave the difference. The odd-order bow,
+the mismatch between the channels and the difference of their levels remain.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, -40 to 105 C |
+| vinp, vinn | input | each 0.2 to 0.6 V through its own 20 kOhm divider, -0.4 to +0.4 V differential at a common mode of 0.4 V |
+| clk | input | 10 MHz, 50% duty, 1.8 V CMOS, 1 ns edges |
+| en | input | high to operate, low for power-down, from a quiet driver; about 2.5 pF of gate |
+| iref | input | 2 uA from vdd into the pin for both channels, switched off upstream while en is low |
+| voutp, voutn | output | held samples, each into 0.5 pF |
+
+| Block | Contents |
+|---|---|
+| vetsample_bias_pd | vetsample_bias with a second vbn2 line capacitor (nfet W 30 L 10, three fingers) whose gate is on en |
+| vetsample_clocks_pd | vetsample_clocks with four-finger inverter pfets, four- and six-finger pass gates, two-finger latch pull-ups and wider outputs |
+| stage 1, stage 2, output follower | the cells of vetsample, one of each a channel |
+
+A common-mode step of both channels kicks vbn2 through both channels' sinks. A larger line
+capacitor on vss would leave the 2 uA reference still charging the line long after a release from
+power-down, so the added capacitor hangs on en, whose rising edge pushes its channel charge onto
+the line and brings it near its level within about 60 ns. Note that noise on en while it is high
+then reaches the sink line of both channels, with more than half of a fast change of en. It moves
+both channels alike, but en must come from a quiet driver and carry no switching noise.
+
+Figures from the whole CI run of commit 99eab84, on the extraction of vetsample_pd:
+
+| Row | Limit | Worst on the extraction | Where |
+|---|---|---|---|
+| pd_power | at most 230 uW | 226.99 | tt |
+| pd_linearity | at most 1 mV | 0.634 | ss_cold |
+| pd_function | at most 3.125 mV | 1.481 | ss_hot |
+| pd_sfdr | at least 60 dB | 59.798 | ss_cold |
+| pd_common_mode | at most 1 mV | 0.866 | ff_hot |
+| pd_supply | at most 0.2 mV | 0.296 | ss_cold |
+| pd_offset_sigma | at most 4 mV | 2.714 | tt |
+| pd_settling | at most 3 mV | 1.096 | ss_hot |
+| pd_powerup | at most 3 mV | 0.669 | ss_hot |
+| pd_line_excursion | at most 8 mV | 6.685 | ss_hot |
+| pd_saturation_margin | at least 50 mV | 76.415 | ss_cold |
+| pd_output_low | at least 0.3 V | 0.432 | ff_hot |
+| pd_output_high | at most 1.55 V | 1.483 | ss_cold |
+| pd_phase_gap | at least 0.5 ns | 3.131 | ff_hot |
+| pd_phase_gap_release | at least 0.5 ns | 2.960 | ff_hot |
+| pd_phase_skew | at most 0.1 ns | 0.060 | ss_hot |
+| pd_settling (fs_hot crossing) | at most 3 mV | 0.663 | fs_hot |
+| pd_line_excursion (fs_hot crossing) | at most 8 mV | 6.382 | fs_hot |
+| pd_phase_gap (fs_hot crossing) | at least 0.5 ns | 4.297 | fs_hot |
+| pd_phase_gap_release (fs_hot crossing) | at least 0.5 ns | 3.850 | fs_hot |
+| pd_phase_skew (fs_hot crossing) | at most 0.1 ns | 0.063 | fs_hot |
+
+The outline of vetsample_pd is 261.73 by 109.53 um with the origin at the lower-left corner.
+Channel p lies above the horizontal axis of the bias block and the clock generator and channel n
+is its mirror image below, and a metal-5 plane on vss covers each channel's hold arrays. `make
+lef` writes build/lef/vetsample_pd.lef with the pins below and obstruction on li1 and metal 1 to
+metal 5 over the rest of the outline. iref's pin is its metal-4 wire, which a router reaches from
+the right edge. Positions are in um from the origin.
+
+| Pin | Direction | Use | Layer | Edge | x | y |
+|---|---|---|---|---|---|---|
+| vdd | inout | power | met4 | left | 0 to 2.1 | 85.065 to 86.065 |
+| vss | inout | ground | met1 | left | 0 to 0.7 | 76.065 to 78.065 |
+| vinp | input | analog | met2 | left | 0 to 0.6 | 78.55 to 78.85 |
+| vinn | input | analog | met2 | left | 0 to 0.6 | 30.68 to 30.98 |
+| clk | input | clock | met2 | left | 0 to 0.6 | 53.115 to 53.415 |
+| en | input | signal | met2 | left | 0 to 0.6 | 52.615 to 52.915 |
+| iref | input | analog | met4 | right | 100.265 to 261.73 | 50.405 to 50.705 |
+| voutp | output | analog | met2 | right | 261.13 to 261.73 | 97.38 to 97.68 |
+| voutn | output | analog | met2 | right | 261.13 to 261.73 | 11.85 to 12.15 |
+
+Each 0.5 pF load includes the route from its output to the comparators, and the two routes should
+be run side by side, away from clocks, so that what couples into them is common to both.
+
 ## Known limits
 
 - Supply ripple on vdd reaches the held output 28.5 to 29.9 dB below the input on the extraction,
@@ -379,6 +458,10 @@ run it on the built abstract.
 - Offset (166 to 930 mV) and gain (0.673 to 0.771) move widely with the corner. The controller's
   trim removes them, and the gain stays inside its 0.6 to 1.2 range.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis.
+- In vetsample_pd, supply ripple at +0.4 V differential input leaves 0.30 mV at the input at
+  ss_cold against the project's 0.2 mV, and the SFDR of the difference is 59.8 dB at ss_cold
+  against 60 dB, limited by the third harmonic (whole CI run of commit 99eab84, extraction).
+- In vetsample_pd, noise on en while it is high reaches the sink line of both channels.
 - The extraction is of capacitance only. Wire resistance is not simulated.
 - The crossings beyond the four locked corners were run once, not in CI, except sf_cold and
   fs_hot. The least margin found is the stage-2 sink's 52.9 mV at fs_hot.
