@@ -1,4 +1,4 @@
-from clocks import CLOCK_SLOTS, draw_clocks
+from clocks import CLOCK_SLOTS, CLOCK_TRACKS, draw_clocks
 
 # output stages, their drivers and the latch pull-ups for both channels' switches, as (finger width, fingers)
 SIZES = {
@@ -32,39 +32,9 @@ def resized(device):
 
 CLOCK_PD_SLOTS = [tuple(resized(device) for device in slot) for slot in CLOCK_SLOTS]
 
-# channel track of each net, as printed by layout/clock_tracks.py clocks_pd
-CLOCK_PD_TRACKS = {
-    "en": 0,
-    "en_b": 0,
-    "nand1_stack": 0,
-    "tail1": 0,
-    "chain1": 0,
-    "chain2": 0,
-    "tail2": 0,
-    "pass1": 0,
-    "phi1": 0,
-    "clk": 1,
-    "clk_gated": 1,
-    "nand2_stack": 1,
-    "fb2": 1,
-    "pass2": 1,
-    "phi2": 1,
-    "en_mid": 2,
-    "en_b_late": 2,
-    "gated_stack1": 2,
-    "nand1": 2,
-    "inverse1": 2,
-    "phi1_b": 2,
-    "clk_b_gated": 3,
-    "nand2": 3,
-    "inverse2": 3,
-    "phi2_b": 3,
-    "input_stack": 4,
-    "gated_stack2": 4,
-    "fb1": 4,
-    "delay1": 5,
-    "delay2": 5,
-}
+# the wider devices keep every net on the track it has in the single-ended cell, which
+# layout/clock_tracks.py clocks_pd prints and the layout tests compare
+CLOCK_PD_TRACKS = CLOCK_TRACKS
 
 
 def draw_clocks_pd(layout):
