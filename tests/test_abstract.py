@@ -201,17 +201,13 @@ def test_command_missing_file_fails(tmp_path):
     assert "error: cannot read" in result.stdout
 
 
-def test_command_takes_the_port_table_of_the_macro(tmp_path):
-    path = tmp_path / "pd.lef"
-    path.write_text(renamed("vetsample_pd"))
+@pytest.mark.parametrize("macro, problem", [
+    ("vetsample_pd", "port vinp has no pin"),
+    ("nomacro", "no port table for macro nomacro"),
+])
+def test_command_takes_the_port_table_of_the_macro(tmp_path, macro, problem):
+    path = tmp_path / f"{macro}.lef"
+    path.write_text(renamed(macro))
     bad = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
     assert bad.returncode == 1
-    assert "port vinp has no pin" in bad.stdout
-
-
-def test_command_fails_a_macro_without_a_port_table(tmp_path):
-    path = tmp_path / "other.lef"
-    path.write_text(renamed("nomacro"))
-    bad = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    assert bad.returncode == 1
-    assert "no port table for macro nomacro" in bad.stdout
+    assert problem in bad.stdout
