@@ -21,7 +21,7 @@ def bias_width(size, units=1, dummies=0):
     return snap(SD * (count + 1) + size[1] * count)
 
 
-def draw_bias(layout, name="vetsample_bias", line2_cap=(10, 10, 1), line2_boost=None):
+def draw_bias(layout, name="vetsample_bias", line2_boost=None):
     drawing = Drawing(layout, name)
 
     # sizes as in the schematic: total width, length, fingers
@@ -32,7 +32,7 @@ def draw_bias(layout, name="vetsample_bias", line2_cap=(10, 10, 1), line2_boost=
     switch = {1: (0.63, 0.15, 1), 2: (4.2, 1, 1), 3: (0.42, 0.33, 1)}
     park = (0.42, 0.15, 1)
     inverter = (0.42, 0.15, 1)
-    filter_cap = {1: (20, 10, 2), 2: line2_cap, 3: (20, 10, 2)}
+    filter_cap = {1: (20, 10, 2), 2: (10, 10, 1), 3: (20, 10, 2)}
     feed = (4, 1, 1)
     level = (0.42, 4, 1)
     level_switch = (1, 0.15, 1)
