@@ -575,3 +575,12 @@ Three changes followed, and no row was dropped:
 - `make signoff` starts every configuration at once and prints their logs in order when all have
   ended, so that the short configurations use the cores that the long one leaves idle during its
   faults.
+
+## Pseudo-differential version: third harmonic at ss_cold
+
+pd_sfdr read 59.53 dB at ss_cold in the whole CI run of commit 8fd8589 and 59.80 dB in that of
+commit 99eab84, against at least 60 dB, with 64 to 66 dB at the other corners. The largest spur is
+the third harmonic, the odd bow that the difference keeps, and pd_linearity is also largest at
+ss_cold (0.63 mV). The stage-1 change that lowers channel p's top level at ss_cold (SF1 at L 0.17,
+commit bc8d326) read 58.88 dB there, so the cause is not the top-of-range headroom that sets the
+supply row. No change aimed at this row has been tried, and it stands in signoff/pending.
