@@ -31,7 +31,9 @@ integrating it, and model/vetsample.sv is its real-number SystemVerilog model.
 
 The extracted and model figures come from the whole CI run of commit 99eab84 (`bash .ci/run` in a
 fresh clone with an empty HOME, 1484 s on 8 cores), which ran `signoff run` on every configuration
-in signoff/ at once. The drawn-core and both crossing configurations ended SIGNOFF PASS.
+in signoff/ at once. The whole CI run of commit 927012c (1477 s), after layout and test code was
+tidied without changing the GDS, read every figure the same. The drawn-core and both crossing
+configurations ended SIGNOFF PASS.
 signoff/vetsample.toml ended SIGNOFF OPEN, because the project's own row supply_rejection is unmet and stands in
 signoff/pending with its best figure. The stretch row sfdr is unmet at ss_hot and ff_hot and is
 listed there too. Every binding row of the specification is met. Every bench that instantiates
