@@ -9,9 +9,9 @@ tracking delay, settling, noise, mismatch spread and recovery from power-down.
 The signal path is the two-stage cascaded source-follower track-and-hold (Kumar and Kumar,
 "Optimization Techniques for Source Follower Based Track-and-Hold Circuit for High Speed
 Wireless Communication", section 3.5). The first stage holds while the second tracks, so the
-second stage always sees a constant input and settles monotonically. SF2 draws from a drain node
-of its own rather than from vdd, so supply ripple does not reach the floating hold1 through its
-gate-drain overlap. An nfet cascode in an isolated p-well holds that node with SF2's own current. The published circuit ran
+second stage sees the sample that stage 1 holds and settles monotonically. SF2 draws from a
+drain node of its own rather than from vdd, so supply ripple does not reach the floating hold1
+through its gate-drain overlap. An nfet cascode in an isolated p-well holds that node with SF2's own current. The published circuit ran
 at 1 GS/s into 10 pF. Here the bias currents are scaled to the rate, the hold capacitors are
 cap_mim_m3_1 arrays sized by kT/C, and both switches are transmission gates. vetsample has no
 logic, so it has no RTL flow. The datasheet (doc/datasheet.md) is the reference manual for
@@ -45,7 +45,8 @@ run on the schematic). Every block is
 drawn, so the schematic carries no wire loads or n-well estimates. The noise figure is an
 estimate from .noise plus the kT/C of both hold capacitors. The linearity, sine, supply and model
 figures are referred to the input (divided by the fitted gain when that gain is below one), so
-they read directly against half an LSB of the input window.
+they read directly against half an LSB of the input window. The settling figures are for
+full-scale steps 25 ns into a stage-2 hold.
 
 | Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
@@ -202,8 +203,10 @@ extraction only. The schematic carries no wire loads, and the variant clock gene
 on the extraction, so the schematic misses four rows that the extraction meets or misses by
 less: pd_linearity, pd_sfdr, pd_supply and pd_phase_skew. Linearity, function, SFDR, common mode
 and supply are referred to the differential input. Settling, power-up, offset and the output
-levels are at the outputs. Every pd bench but the supply and clock benches runs with a 0.5 ns
-step limit, which doc/failures.md records with what it moved.
+levels are at the outputs. Settling is for full-scale steps 25 ns into a stage-2 hold, and common
+mode for a 50 mV common-mode step (0.4 to 0.45 V) at +0.2 and -0.2 V differential. Every pd
+bench but the supply and clock benches runs with a 0.5 ns step limit, which doc/failures.md
+records with what it moved.
 
 | Row | Limit | Worst | Where | Range over corners | Schematic, worst | Status |
 |---|---|---|---|---|---|---|

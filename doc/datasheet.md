@@ -12,7 +12,7 @@ every corner.
 The signal path is the two-stage cascaded source-follower track-and-hold (Kumar and Kumar,
 "Optimization Techniques for Source Follower Based Track-and-Hold Circuit for High Speed Wireless
 Communication", section 3.5). A small first stage runs on the inverted clock and holds while the
-second stage tracks it, so the second stage always sees a constant input and settles
+second stage tracks it, so the second stage sees the sample that stage 1 holds and settles
 monotonically. vetsample contains no logic, so it has no RTL, no synthesis and no logic model.
 
 ## Block diagram
@@ -85,6 +85,10 @@ high, stage 1 holds on C1 and stage 2 tracks it onto C2. While clk is low, stage
 output follower presents C2 to the comparators, and stage 1 tracks the next input. The
 comparators must read vout 40 ns after phi2 falls, which is about 92 ns after the rising edge of
 clk that took the sample. A sample is therefore read one clock period after it is taken.
+A step of the input while stage 1 holds moves the held sample, because the net from the source of
+SF1 to TG1 keeps following the input and couples onto hold1. For a full-scale step at that time,
+the read whose hold sees the step fails the settle measure, so the settling figures below are for
+steps while stage 2 holds.
 
 The phase edges below are the clock generator's, at half the supply, on its extraction. The
 model bench measures them at each corner (times after the rising edge of clk, in ns).
@@ -132,7 +136,7 @@ which is below one.
 |---|---|---|---|---|---|---|
 | power (uW) | at most 150 | 122.10 | | | | extraction, 10 MS/s, 1.8 V, 27 C, reference branch included |
 | linearity (mV) | at most 3 | 1.189 | 0.510 | 1.554 | 1.873 | extraction, 64-sample ramp |
-| settling (mV) | at most 3 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, 40 ns into hold, 0.5 pF, undisturbed references |
+| settling (mV) | at most 3 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, full-scale steps 25 ns into a stage-2 hold, read 40 ns into hold, 0.5 pF, undisturbed references |
 | noise (uV rms) | at most 600 | 381.0 (27 C), 427.3 (105 C) | | | | estimate: .noise on the extraction plus kT/C |
 | offset_sigma (mV) | at most 4 | 3.011 | | | | extraction, 30 fixed-seed mismatch samples |
 | powerup (mV) | at most 3 | 0.261 | 0.029 | 0.226 | 0.381 | extraction, first sample 1 us after en rises |
@@ -146,7 +150,7 @@ which is below one.
 | sfdr (dB), stretch | at least 48 | 49.17 | 56.37 | 47.14 | 45.42 | model, 1024 samples at 2.393 MHz, 400 mVpp |
 | powerdown_current (nA), stretch | at most 100 | | | | 1.203 | extraction, en low, clock running |
 | power_budget (uW), own row | at most 125 | 122.10 | | | | extraction, the power figure |
-| settling_margin (mV), own row | at most 2 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, the settling figure |
+| settling_margin (mV), own row | at most 2 | 0.473 | 0.867 | 0.478 | 0.600 | extraction, the settling figure, steps 25 ns into a stage-2 hold |
 | supply_rejection (dB), own row | at least 30 | 29.62 | 29.91 | 28.46 | 28.95 | extraction, see Supply rejection |
 | line_excursion (mV), own row | at most 8 | 3.904 | 3.446 | 4.698 | 5.547 | extraction, settle bench |
 | phase_gap (ns), own row | at least 0.5 | 2.962 | 3.424 | 4.493 | 2.837 | extraction of the clock generator |
@@ -180,6 +184,9 @@ is 0.6 to 1.2.
 | ff_hot | 166.2 | 0.671 |
 
 These come from the ramp bench on the extraction in the whole CI run of commit 3ff18dd.
+Between ss_cold and ss_hot, at the same process and supply, the offset falls by about 3.7 mV a
+degree, about 5 mV a degree at the input. A trim held from one temperature therefore does not keep the static error within half an
+LSB, and the trim must be repeated as the die temperature and the supply change.
 
 ## Noise
 
@@ -399,7 +406,9 @@ the line and brings it near its level within about 60 ns. Note that noise on en 
 then reaches the sink line of both channels, with more than half of a fast change of en. It moves
 both channels alike, but en must come from a quiet driver and carry no switching noise.
 
-Figures from the whole CI run of commit 99eab84, on the extraction of vetsample_pd:
+Figures from the whole CI run of commit 99eab84, on the extraction of vetsample_pd. Settling is
+for full-scale steps 25 ns into a stage-2 hold, and common mode for a 50 mV common-mode step (0.4
+to 0.45 V) at +0.2 and -0.2 V differential.
 
 | Row | Limit | Worst on the extraction | Where |
 |---|---|---|---|
@@ -455,8 +464,9 @@ be run side by side, away from clocks, so that what couples into them is common 
   the model (46.5 and 47.3 dB on the transistors), short of the 48 dB stretch row there; tt and
   ss_cold meet it. Most of it
   is the static bow of the transfer, chiefly the curvature of SF2 in weak inversion.
-- Offset (166 to 930 mV) and gain (0.673 to 0.771) move widely with the corner. The controller's
-  trim removes them, and the gain stays inside its 0.6 to 1.2 range.
+- Offset (166 to 930 mV) and gain (0.671 to 0.770) move widely with the corner, and the offset
+  falls by about 3.7 mV a degree. The controller's trim removes them only while it is repeated as
+  the die temperature and the supply change. The gain stays inside the trim's 0.6 to 1.2 range.
 - The noise figure is an estimate, because ngspice has no periodic noise analysis.
 - In vetsample_pd, supply ripple at +0.4 V differential input leaves 0.30 mV at the input at
   ss_cold against the project's 0.2 mV, and the SFDR of the difference is 59.8 dB at ss_cold
